@@ -1,0 +1,57 @@
+CELLS := mistack_tap_1 mistack_fill_1 mistack_fill_2 mistack_dff_1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG := signoff/mistack.toml
+
+generator = $(wildcard cells/*/$(1).tcl)
+schematic = $(wildcard cells/*/$(1).sch) $(wildcard cells/*/$(1).sym)
+model = $(wildcard cells/*/$(1).v)
+
+LAYOUT_LIB := $(wildcard layout/*.tcl) tech/template.tcl flow/layout.tcl
+
+.PHONY: all views test unit signoff clean
+.SECONDEXPANSION:
+
+all: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.mag) \
+     build/layout/lef/mistack_site.lef $(CELLS:%=build/verilog/%.v) build/extracted/.done
+
+build/cdl/%.cdl: $$(call schematic,%) flow/cdl.tcl
+	tclsh flow/cdl.tcl -out build/cdl $*
+
+build/layout/mag/%.mag: $$(call generator,%) $(LAYOUT_LIB)
+	@mkdir -p build/layout/log
+	MISTACK_CELL=$* MISTACK_OUT=build/layout $(MAGIC) flow/layout.tcl > build/layout/log/$*.log 2>&1 \
+		|| { tail -5 build/layout/log/$*.log; exit 1; }
+
+build/layout/lef/mistack_site.lef: flow/site.tcl tech/template.tcl
+	tclsh flow/site.tcl $@
+
+build/verilog/%.v: $$(call model,%) flow/verilog.tcl
+	tclsh flow/verilog.tcl $* build/verilog
+
+build/extracted/.done: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.mag)
+	signoff extract $(CONFIG) $(CELLS)
+	touch $@
+
+# copy the built views over the committed ones
+views: all
+	cp build/cdl/*.cdl views/cdl/
+	cp build/layout/mag/*.mag views/mag/
+	cp build/layout/lef/*.lef views/lef/
+	cp build/verilog/*.v views/verilog/
+
+# both run even when the first fails, so one CI pass reports everything
+test: all
+	status=0; \
+	tclsh tests/all.tcl || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+unit: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+module mistack_dff_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input CLK,
+    input D,
+    output reg Q
+);
+
+    always @(posedge CLK)
+        Q <= D;
+
+endmodule

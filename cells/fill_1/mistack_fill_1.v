@@ -1,0 +1,9 @@
+module mistack_fill_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+endmodule

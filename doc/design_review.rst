@@ -1,0 +1,182 @@
+Design review
+=============
+
+The plan for the Mistack retention flops, the shift32 block, the characteriser and the release 2 loop was
+examined for faults in ordinary operation, at limits and mode changes, and against the budgets. Findings 1 to
+12 come from that design review, which worked some cases with short ngspice probes on a transistor sketch of
+the planned flop without layout parasitics, and their fixes are now part of the architecture. Cases A to C
+come from a second reading of the plan and rest on hand estimates only, because nothing was simulated for
+them, and their fixes are proposals that the architecture does not contain yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 22 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Cover exists
+   * - 1
+     - ngspice's default gmin (1e-12 S across every junction) carries most of the sleep current. In sleep at
+       tt with Q=1 the dual-stack sketch draws 35 pA at the default and 4.0 pA at both 1e-15 and 1e-16,
+       while dff_1 only moves from 985 pA to 956 pA. The sleep ratio therefore reads 1/28 instead of 1/236.
+       At ss 100 C the figure is 38% high, and the kit's dfxtp_1 netlist gives 57 pW against 8 to 9 pW in
+       its Liberty.
+     - Wrong result, for the release 1 leakage proof and the loop's leakage term.
+     - gmin is 1e-15 in the rule table (``tech/template.tcl``) and in the ``[spice] options`` of the
+       sign-off configuration, and every deck and testbench takes it from there.
+     - sleepleak at gmin 1e-15 and 1e-16 must agree within 2%. The characteriser's leakage deck on the kit's
+       ``sky130_fd_sc_hd__dfxtp_1`` netlist must land within a factor of 2 of the kit's Liberty.
+     - Fix yes. Neither cover yet.
+   * - 2
+     - The keepers do not conduct in active mode. With VVDD at VPWR the keeper nfets have Vgs = 0, and the
+       keeper pfets likewise, so P5 and N5 carry every edge. At tt with 2 fF, VVDD drops to 1.32 V and VGNDV
+       rises to 0.32 V on each clock edge. CLK-to-Q is 303/293 ps against 167/147 ps for dff_1, and a held
+       Q=0 rises to 0.33 V.
+     - Wrong description, and costly rework of the loop.
+     - The device table is corrected (the architecture, section Dual-stack flip-flop). P5 and N5 may be
+       drawn as several fingers and are sized by the loop for the active current. The rule table gives the
+       largest finger of each strip.
+     - The penalty testbench prints the held-Q disturbance and the excursion of both virtual rails against
+       limits. A generator test draws a device at a strip's largest finger, which must be DRC clean, and
+       must refuse one step past it.
+     - Generator test yes, in ``tests/layout.test`` for the logic strips. The sleep widths of the loop
+       follow with the dual-stack flop. Penalty testbench not yet.
+   * - 3
+     - A transmission-gate master input connects a full-swing D to a node on the virtual rails. In sleep at
+       tt with Q=1 and D at 1.8 V, 40 pA flows from the D driver while VPWR reads 0.3 pA. At ss the D source
+       supplies 1.05 nA.
+     - Wrong result, for sleep leakage at each D value.
+     - The master of both flops takes D through a clocked inverter. Sleep leakage is the power delivered by
+       every source.
+     - LVS of dff_1 against its schematic. sleepleak prints the current of each source and the current
+       balance, with D from an ideal source and from a sleeping dff_ds_1.
+     - Fix yes, in the schematic of ``mistack_dff_1``, with LVS of dff_1. sleepleak not yet.
+   * - 4
+     - The dff_1 retimer of the block reads the Q of the last dff_ds_1, which sleeps at 1.32 V or 0.53 V.
+       That dff_1 then draws 317 nA at tt and 1.33 uA at ss, more than all 32 sleeping flops together.
+     - Wrong block result, against the plan's own rule for a sleeping Q.
+     - The dff_1 registers the serial input instead, so it drives a sleeping flop and never reads one.
+     - A project check on the block netlist (``block/check.tcl``) that every load of a dff_ds_1 Q is a
+       dff_ds_1 D, with a planted case that must fail.
+     - No. It comes with the block.
+   * - 5
+     - buf_2 and the fill cells reach the block only if clock-tree synthesis or placement happens to choose
+       them, and the release 3 flops are absent, so the routed check fails.
+     - Blocks the routed proof.
+     - The block netlist instantiates every row cell by name. Each new row cell joins the block in the issue
+       that adds it.
+     - The same netlist check counts every row cell.
+     - No. It comes with the block.
+   * - 6
+     - With one ngspice process per measurement, release 1 needs about 2,150 starts at 4.4 to 5.9 s of model
+       loading each, which is 79 minutes on 2 cores. At release 3, plain bisection on the 3x3 constraint
+       tables of five flops adds over 50 minutes of transients.
+     - Blocks every proof, because CI runs past 60 minutes.
+     - One ngspice session for each cell, corner and table kind. Setup and hold come from an offset sweep in
+       one transient and at most three secant steps. The time step follows the input slew, and the budget
+       is stated in counts.
+     - The characteriser logs its starts and transients, and a test holds them to the budget's counts with a
+       case just past the limit. A timed CI run on 2 cores.
+     - No.
+   * - 7
+     - The loop and the fault copies of sign-off had no budget. A candidate costs about 70 core-seconds, and
+       the inverted-leakage fault would rerun the whole loop in its copy. Four flops at 10 candidates come to
+       about 60 minutes at release 3.
+     - Blocks the release 2 and 3 proofs.
+     - The loop is split into a measure step and a rank step, and the fault reruns only the rank step on the
+       raw figures of the clean build. Each flop gets 8 candidates, and the budget has rows for the loop and
+       for sign-off.
+     - The loop logs its candidate and session counts, and a test holds them. The timed CI run on 2 cores.
+     - No.
+   * - 8
+     - Parallel loop workers collide in ``signoff extract``. The second one finds the lock of the first, or,
+       with its own ``--out``, both still write ``build/extracted/<cell>.spice``. Both candidates also
+       overwrite the one layout and schematic path.
+     - Blocks the release 2 proof.
+     - A loop configuration takes its paths from a ``run`` variable. Each worker extracts with its own
+       ``-D run``, ``--to`` and ``--out``, and with ``-j 1``.
+     - A test extracts two candidates at once and checks the widths in each netlist. Two clean loop runs must
+       give the same table.
+     - No.
+   * - 9
+     - The CDL command of the first plan writes no subcircuit. Without the kit's rcfile every device is
+       reported IS MISSING and the file lands in HOME. With the rcfile the top cell comes out as comment
+       lines.
+     - Stops every LVS run.
+     - xschem runs with the kit's xschemrc, ``top_is_subckt`` and ``lvs_netlist`` set, ``-o`` and ``-N``
+       (the architecture, section Views). It writes one ``.subckt`` with PININFO.
+     - ``tests/cdl.test`` runs with a clean HOME and expects one ``.subckt`` named after the cell, in the
+       port order of the symbol. Removing the kit symbol path must fail, and so must a garbled schematic.
+     - Yes.
+   * - 10
+     - The retention verdict depends on the time step. At ss 100 C with a 20 us step two of four cases wake
+       inverted, while at 2 us and 200 ns all four hold. D never changes in the planned testbench, yet a D
+       edge in sleep kicks VVDD by 110 mV. SLEEPB lagging by 2 ns leaves a stored 0 only 55 mV from
+       mid-supply.
+     - False result at ss, which could hide or fake the sleep-contact fault.
+     - In sleep the step is at most 1 us, with breakpoints at every edge. D toggles both ways during sleep,
+       and SLEEP and SLEEPB are skewed by 2 ns both ways.
+     - Each retention case at the step bound and at a tenth of it must give the same verdict, within 10 mV.
+     - No.
+   * - 11
+     - Dividing each loop term by the start point's value inverts the setup term, which is negative here
+       (about -45 ps for dff_1 and -125 ps for the dual-stack sketch at a 1.5 ns CLK slew), and it blows up
+       near zero.
+     - Wrong ranking in the release 2 table.
+     - A signed term is the difference from the start point divided by the start point's CLK-to-Q.
+     - Rank-step tests with a negative start, a zero start, and two unequal candidates in both orders.
+     - No.
+   * - 12
+     - An operating point with an incomplete node set fell back to gmin stepping and returned Q=0 when Q=1
+       was requested. Two per-state rows came out identical and no error was raised.
+     - Wrong result, for leakage per state.
+     - Every leakage operating point is checked for the stored value and refused when it does not hold it.
+     - A case with the wrong stored state, which must fail.
+     - No.
+   * - A
+     - A sleeping flop holds Q at a reduced swing (near 1.3 V or 0.55 V at tt). The serial output leaves the
+       block through a buf_2 on the true rails, and an awake gate reading such a Q draws about 317 nA at tt
+       in the probe of finding 4, against a few pA for each sleeping flop. One output can raise the block's
+       sleep current by three orders of magnitude or more. Control logic that reads Q has the same problem,
+       because no combinational cell sleeps.
+     - Wrong block result, for sleep current.
+     - An isolation cell at the serial output, which is a NAND2 on the true rails with inputs Q and SLEEPB.
+       A rule on the routed netlist allows only that cell or a dff_ds_1 D to load a dff_ds_1 Q. Note that
+       a NAND2 inverts Q while awake, so the block either takes its serial output inverted or the
+       isolation cell adds an inverter.
+     - The block netlist check, applied to the routed netlist with the isolation cell allowed, and a planted
+       case that must fail.
+     - No. It stands in ``signoff/pending`` until the block exists.
+   * - B
+     - The port rule holds CLK low only until SLEEP has fallen. The wake row gives Q up to 10 ns to recover
+       and SLEEPB may lag by 2 ns, so a legal clock edge 1 ns after SLEEP falls meets virtual rails that
+       are still partly collapsed. No testbench applies such an edge.
+     - Wrong description of the port rule, which could hide a failed capture on wake.
+     - CLK stays low until 10 ns after SLEEP has fallen and SLEEPB has risen. The datasheet and the Verilog
+       model state the rule.
+     - Every retention case ends with a clock edge at the earliest time the rule allows, and that edge must
+       capture D.
+     - No. It stands in ``signoff/pending`` until the retention testbench exists.
+   * - C
+     - With CLK low the master is transparent, so a D that keeps toggling in sleep (driven by an awake cell)
+       keeps moving charge on nodes that sit on the virtual rails. Only the keepers restore it, at pA. At
+       5 fF, 0.22 V and 50 MHz that is a current of 55 nA, about four decades above the keeper
+       current. Each rail could move by some 0.25 V and bring a stored 0 within about 0.1 V of
+       mid-supply. One toggle each way, as in the planned testbench, would not show it.
+     - False result, for retention with an active D driver.
+     - The keepers are sized so that Q keeps its retention margin while D toggles at the highest supported
+       rate.
+     - In the retention testbench the rails settle in sleep, then D toggles continuously at the highest
+       supported rate until they settle again. Q must hold the same margin as with D still.
+     - No. It stands in ``signoff/pending`` until the retention testbench and the keeper sizing exist.
+
+Not faults
+----------
+
+The planned device sizes are legal for the model bins of the kit, which start at W = 0.42 um and
+L = 0.15 um, and N5 at L = 0.50 um simulates. Each ngspice run needs about 100 MB. A settling transient of
+5 ms costs about 3 s, but "settled" needs a stated criterion, and the settled row of the specification gives
+it.

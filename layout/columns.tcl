@@ -1,0 +1,74 @@
+# column-based drawing for row cells: strips, outputs, supplies, gates and band wiring
+# a column index i sits at x = i * column_pitch; gates and contacts alternate on it
+
+template::require {logic_nfet_width logic_pfet_width}
+
+proc lay::col {index} {
+    return [expr {$index * [rule column_pitch]}]
+}
+
+# n and p strips of logic width between two contact columns
+proc lay::strips {first last {nwidth ""} {pwidth ""}} {
+    if {$nwidth eq ""} {set nwidth [rule logic_nfet_width]}
+    if {$pwidth eq ""} {set pwidth [rule logic_pfet_width]}
+    strip n [col $first] [col $last] $nwidth
+    strip p [col $first] [col $last] $pwidth
+}
+
+# a driven node: contacts in both strips joined by li1 down the column
+proc lay::output {index {nwidth ""} {pwidth ""}} {
+    if {$nwidth eq ""} {set nwidth [rule logic_nfet_width]}
+    if {$pwidth eq ""} {set pwidth [rule logic_pfet_width]}
+    set x [col $index]
+    lassign [contact n $x $nwidth] bottom
+    lassign [contact p $x $pwidth] - top
+    set half [expr {[rule li_width] / 2.0}]
+    rect locali [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+}
+
+# source contacts tied to VGND below and VPWR above
+proc lay::supply {index {nwidth ""} {pwidth ""}} {
+    if {$nwidth eq ""} {set nwidth [rule logic_nfet_width]}
+    if {$pwidth eq ""} {set pwidth [rule logic_pfet_width]}
+    rail_contact n [col $index] $nwidth
+    rail_contact p [col $index] $pwidth
+}
+
+proc lay::full_gate {index {nwidth ""} {pwidth ""}} {
+    if {$nwidth eq ""} {set nwidth [rule logic_nfet_width]}
+    if {$pwidth eq ""} {set pwidth [rule logic_pfet_width]}
+    gate [col $index] [gate_end n $nwidth] [gate_end p $pwidth]
+}
+
+# a gate whose n and p halves carry different nets, each ending in the band at its pad's centre
+proc lay::split_gate {index ynpad yppad {nwidth ""} {pwidth ""}} {
+    if {$nwidth eq ""} {set nwidth [rule logic_nfet_width]}
+    if {$pwidth eq ""} {set pwidth [rule logic_pfet_width]}
+    set x [col $index]
+    gate $x [gate_end n $nwidth] $ynpad
+    gate $x $yppad [gate_end p $pwidth]
+}
+
+# poly pad at px,y reached from the gate at gx by a horizontal jog of pad height
+proc lay::gate_pad {gx px y {orient h}} {
+    pad $px $y $orient
+    if {$gx != $px} {
+        set narrow [expr {[rule licon_size] / 2.0 + [rule poly_licon_enclosure]}]
+        set half [expr {[rule poly_width] / 2.0}]
+        set left [expr {min($gx, $px)}]
+        set right [expr {max($gx, $px)}]
+        rect poly [expr {$left - $half}] [expr {$y - $narrow}] [expr {$right + $half}] [expr {$y + $narrow}]
+    }
+}
+
+proc lay::m1_line {y x1 x2} {
+    wire metal1 $x1 $y $x2 $y
+}
+
+proc lay::li_line {y x1 x2} {
+    wire locali $x1 $y $x2 $y
+}
+
+proc lay::li_riser {x y1 y2} {
+    wire locali $x $y1 $x $y2
+}

@@ -1,0 +1,66 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# runs magic in batch with extra environment; returns {exit-code output}
+proc magic_run {script environment} {
+    global magicrc
+    set settings {}
+    foreach {name value} $environment {
+        lappend settings $name=$value
+    }
+    set code [catch {
+        exec env {*}$settings magic -dnull -noconsole -rcfile $magicrc $script 2>@1
+    } output]
+    return [list $code $output]
+}
+
+proc draw {cell outdir args} {
+    global root
+    set environment [list MISTACK_CELL $cell MISTACK_OUT $outdir {*}$args]
+    return [magic_run [file join $root flow layout.tcl] $environment]
+}
+
+proc finger {outdir args} {
+    global root
+    return [draw mistack_finger $outdir MISTACK_GENERATOR [file join $root tests cases largest_finger.tcl] {*}$args]
+}
+
+proc row_drc {outdir cell} {
+    global root
+    lassign [magic_run [file join $root tests row_drc.tcl] [list MISTACK_MAG [file join $outdir mag] MISTACK_CELL $cell]] code output
+    if {![regexp {drc errors: (\d+)} $output -> count]} {
+        error "no drc count from magic (exit $code): [string range $output end-400 end]"
+    }
+    return $count
+}
+
+set outdir [file join [temporaryDirectory] layout]
+file delete -force $outdir
+draw mistack_tap_1 $outdir
+
+test layout-1 {both strips at their largest finger draw clean between taps} -body {
+    lassign [finger $outdir] code output
+    if {$code} {error $output}
+    row_drc $outdir mistack_finger
+} -result 0
+
+test layout-2 {an n finger one grid step past the largest is refused} -body {
+    lassign [finger $outdir.n MISTACK_STEP 1 MISTACK_ROW n] code output
+    list $code [regexp {n finger width 1.47 exceeds the strip's largest finger 1.465} $output]
+} -result {1 1}
+
+test layout-3 {a p finger one grid step past the largest is refused} -body {
+    lassign [finger $outdir.p MISTACK_STEP 1 MISTACK_ROW p] code output
+    list $code [regexp {p finger width 1.63 exceeds the strip's largest finger 1.625} $output]
+} -result {1 1}
+
+test layout-4 {a cell drawn with no generator fails} -body {
+    lassign [draw mistack_nokit_1 $outdir.missing] code output
+    list $code [regexp {expected one generator} $output]
+} -result {1 1}
+
+file delete -force $outdir $outdir.n $outdir.p $outdir.missing
+cleanupTests
