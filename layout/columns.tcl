@@ -72,3 +72,35 @@ proc lay::li_line {y x1 x2} {
 proc lay::li_riser {x y1 y2} {
     wire locali $x $y1 $x $y2
 }
+
+# a device of several equal fingers in one strip, from its first contact at x0; gates of any
+# length keep licon.11 to the contacts. Poly runs from the strip's outer endcap to reach
+# past its inner one, where the caller joins the fingers. Returns {contact-xs gate-xs}.
+proc lay::fingers {row x0 count width {length ""} {reach 0}} {
+    if {$length eq ""} {set length [rule logic_length]}
+    if {![on_grid $length] || $length < [rule logic_length] - 1e-9} {
+        error "gate length $length is off the grid or below [rule logic_length]"
+    }
+    set half [expr {[rule licon_size] / 2.0}]
+    set pitch [expr {max([rule column_pitch], $half + [rule licon_gate_spacing] + $length / 2.0)}]
+    set pitch [expr {ceil($pitch / [rule grid] - 1e-6) * [rule grid]}]
+    set contacts {}
+    set gates {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend contacts [expr {$x0 + 2 * $i * $pitch}]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lappend gates [expr {$x0 + (2 * $i + 1) * $pitch}]
+    }
+    strip $row [lindex $contacts 0] [lindex $contacts end] $width
+    foreach x $contacts {
+        contact $row $x $width
+    }
+    set outer [gate_end $row $width]
+    set inner [gate_inner $row $width]
+    set inner [expr {$row eq "n" ? $inner + $reach : $inner - $reach}]
+    foreach x $gates {
+        gate $x $outer $inner $length
+    }
+    return [list $contacts $gates]
+}

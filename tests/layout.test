@@ -57,7 +57,13 @@ test layout-3 {a p finger one grid step past the largest is refused} -body {
     list $code [regexp {p finger width 1.63 exceeds the strip's largest finger 1.625} $output]
 } -result {1 1}
 
-test layout-4 {a cell drawn with no generator fails} -body {
+test layout-4 {two-finger devices, one of sleep length, draw clean between taps} -body {
+    lassign [draw mistack_fingers $outdir MISTACK_GENERATOR [file join $root tests cases sleep_fingers.tcl]] code output
+    if {$code} {error $output}
+    row_drc $outdir mistack_fingers
+} -result 0
+
+test layout-5 {a cell drawn with no generator fails} -body {
     lassign [draw mistack_nokit_1 $outdir.missing] code output
     list $code [regexp {expected one generator} $output]
 } -result {1 1}
