@@ -1,4 +1,4 @@
-CELLS := mistack_tap_1 mistack_fill_1 mistack_fill_2 mistack_dff_1
+CELLS := mistack_tap_1 mistack_fill_1 mistack_fill_2 mistack_dff_1 mistack_dff_ds_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/mistack.toml

@@ -10,6 +10,7 @@ set status [catch {
     source [file join $root layout base.tcl]
     source [file join $root layout devices.tcl]
     source [file join $root layout columns.tcl]
+    source [file join $root layout flop.tcl]
     if {[info exists env(MISTACK_GENERATOR)]} {
         set generator [list [file normalize $env(MISTACK_GENERATOR)]]
     } else {

@@ -1,10 +1,15 @@
 # column-based drawing for row cells: strips, outputs, supplies, gates and band wiring
 # a column index i sits at x = i * column_pitch; gates and contacts alternate on it
 
-template::require {logic_nfet_width logic_pfet_width}
+template::require {logic_nfet_width logic_pfet_width strap_width rail_width m1_spacing}
+
+namespace eval lay {
+    variable column_base 0
+}
 
 proc lay::col {index} {
-    return [expr {$index * [rule column_pitch]}]
+    variable column_base
+    return [expr {($index + $column_base) * [rule column_pitch]}]
 }
 
 # n and p strips of logic width between two contact columns
@@ -32,6 +37,28 @@ proc lay::supply {index {nwidth ""} {pwidth ""}} {
     if {$pwidth eq ""} {set pwidth [rule logic_pfet_width]}
     rail_contact n [col $index] $nwidth
     rail_contact p [col $index] $pwidth
+}
+
+# met1 straps of the virtual rails run just inside the real ones
+proc lay::strap_y {side} {
+    set y [expr {[rule rail_width] / 2.0 + [rule m1_spacing] + [rule strap_width] / 2.0}]
+    return [expr {$side eq "low" ? $y : [height] - $y}]
+}
+
+proc lay::strap {side x1 x2} {
+    set y [strap_y $side]
+    wire metal1 $x1 $y $x2 $y [rule strap_width]
+}
+
+# source contacts tied to the virtual rails' straps instead of the real rails
+proc lay::strap_supply {index {nwidth ""} {pwidth ""}} {
+    if {$nwidth eq ""} {set nwidth [rule logic_nfet_width]}
+    if {$pwidth eq ""} {set pwidth [rule logic_pfet_width]}
+    set x [col $index]
+    contact n $x $nwidth
+    contact p $x $pwidth
+    via $x [strap_y low]
+    via $x [strap_y high]
 }
 
 proc lay::full_gate {index {nwidth ""} {pwidth ""}} {

@@ -16,6 +16,7 @@ namespace eval template {
         rail_width              0.48
         rail_li_width           0.17
         rail_mcon_pitch         0.46
+        strap_width             0.23
 
         nwell_bottom            2.04
         nwell_overhang          0.19
@@ -49,6 +50,7 @@ namespace eval template {
         poly_licon_enclosure_end 0.08
         licon_gate_spacing      0.055
         pcon_diff_spacing       0.19
+        pcon_pdiff_spacing      0.235
         li_width                0.17
         li_spacing              0.17
         li_licon_enclosure_end  0.08
@@ -68,6 +70,7 @@ namespace eval template {
 }
 
 # kit rule names of the less obvious entries
+#   strap_width              met1 of a virtual rail beside its real one, wide enough for mcon landings
 #   diff_edge_margin         half of difftap.3, so abutted strips keep 0.27
 #   diff_licon_enclosure_end licon.5c, taken along the strip
 #   tap_licon_enclosure_end  licon.7
@@ -75,6 +78,7 @@ namespace eval template {
 #   poly_licon_enclosure_end licon.8a
 #   licon_gate_spacing       licon.11
 #   pcon_diff_spacing        licon.14
+#   pcon_pdiff_spacing       licon.9 with psdm.5a, for a poly contact beside p diffusion
 #   li_licon_enclosure_end   li.5
 #   m1_mcon_enclosure_end    m1.5
 #   nwell_pdiff_enclosure    nwell.5a (difftap.8)

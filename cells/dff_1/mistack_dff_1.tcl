@@ -1,125 +1,12 @@
 # plain master-slave flip-flop, the reference for the retention flops
-#
-# four strips, left to right:
-#   master input and inverter   mb | D x3 CK3 | VDD | mb | m
-#   clock inverters              ckb | CLK | VDD . ckb | ckp
-#   feedback, slave, slave fb    mb | m x5 CK5 | VDD | CK6 x6 m | sb | s x8 CK8 | VDD | sb | s
-#   output driver                VDD | sb | Q
-# clocked inverters keep their clock device on the supply side; a split clock gate carries
-# one phase on its n half and the other on its p half
-#
-# band wiring: met1 tracks at 0.96 ckb, 1.29 ckp, 1.625 m, 1.955 mb, 2.29 ckb, 2.62 ckp (sb after
-# the second ckb track ends); pads of the split gates sit on the outer two, the closest that
-# licon.14 and licon.9 allow to the strips, so the tracks are 0.33 apart and contacts on
-# neighbouring tracks are kept two columns apart
 
 lay::cell_begin mistack_dff_1 20 $lay::generator_path
 lay::implants
+flop::core 0 lay::supply
 
-proc at {index} {lay::col $index}
-proc at_left {index} {expr {[lay::col $index] - 0.115}}
-proc at_right {index} {expr {[lay::col $index] + 0.115}}
-
-set lo 0.96
-set hi 2.62
-set ckp_lo 1.29
-set m_track 1.625
-set mb_track 1.955
-set ckb_hi 2.29
-
-# master input and inverter
-lay::strips 2 8
-lay::output 2
-lay::full_gate 3
-lay::gate_pad [at 3] [at 4] 1.53
-lay::split_gate 5 $lo $hi
-lay::gate_pad [at 5] [at 5] $lo
-lay::gate_pad [at 5] [at 5] $hi
-lay::supply 6
-lay::full_gate 7
-lay::gate_pad [at 7] [at_left 7] $mb_track v
-lay::output 8
-
-# D pin reaches the li1 grid line at column 5
-lay::li_line 1.53 [at 4] [at 5]
-
-# mb across the input stage in li1, then up to its met1 track
-lay::li_line $mb_track [at 2] [at_left 7]
-lay::via 1.30 $mb_track
-
-# clock inverters, the supply column widened so both pads clear the other gate
-lay::strips 11 16
-lay::output 11
-lay::full_gate 12
-lay::gate_pad [at 12] [at 13] $ckp_lo
-lay::supply 13
-lay::full_gate 15
-lay::gate_pad [at 15] [at 14] $ckb_hi
-lay::output 16
-
-# master feedback, slave input, slave feedback and slave inverter
-lay::strips 19 33
-lay::output 19
-lay::full_gate 20
-lay::gate_pad [at 20] [at 21] $m_track
-lay::split_gate 22 $lo $hi
-lay::supply 23
-lay::split_gate 24 $lo $hi
-lay::gate_pad [at 22] [at 24] $lo
-lay::gate_pad [at 22] [at 24] $hi
-lay::li_riser [at 23] $lo $ckp_lo
-lay::li_riser [at 23] $hi $ckb_hi
-lay::full_gate 26
-lay::gate_pad [at 26] [at_left 26] $m_track v
-lay::output 27
-lay::full_gate 28
-lay::gate_pad [at 28] [at_right 28] 1.50 v
-lay::split_gate 30 $lo $hi
-lay::gate_pad [at 30] [at 30] $lo
-lay::gate_pad [at 30] [at 30] $hi
-lay::supply 31
-lay::full_gate 32
-lay::gate_pad [at 32] [at_left 32] 2.12 v
-lay::output 33
-
-# s back to its feedback gate and sb on to the slave inverter, both in li1
-lay::li_line 1.50 [at_right 28] [at 33]
-lay::li_line 2.12 [at 27] [at_left 32]
-
-# output driver
-lay::strips 36 38
-lay::supply 36
-lay::full_gate 37
-lay::gate_pad [at 37] [at 36] $ckb_hi
-lay::output 38
-lay::rect locali [expr {[at 38] - 0.085}] 1.0 [expr {[at 38] + 0.315}] 3.0
-
-# met1 tracks with their contacts
-foreach {y x1 x2} [list \
-        $lo [at 5] [at 30] \
-        $ckp_lo [at 16] [at 23] \
-        $m_track [at 8] [at_left 26] \
-        $mb_track 1.30 [at 19] \
-        $ckb_hi [at 11] [at 23] \
-        $ckb_hi [at 27] [at 36] \
-        $hi [at 5] [at 30]] {
-    lay::m1_line $y $x1 $x2
-}
-foreach {x y} [list \
-        [at 5] $lo [at 11] $lo [at 30] $lo \
-        [at 16] $ckp_lo [at 23] $ckp_lo \
-        [at 8] $m_track [at 21] $m_track [at_left 26] $m_track \
-        [at 19] $mb_track \
-        [at 11] $ckb_hi [at 14] $ckb_hi [at 23] $ckb_hi \
-        [at 27] $ckb_hi [at 36] $ckb_hi \
-        [at 5] $hi [at 16] $hi [at 30] $hi] {
-    lay::via $x $y
-}
-
-# pins, in the symbol's order
-lay::pin CLK locali [expr {[at 13] - 0.085}] [expr {$ckp_lo - 0.085}] [expr {[at 13] + 0.085}] [expr {$ckp_lo + 0.085}] input signal
-lay::pin D locali [expr {[at 5] - 0.085}] 1.445 [expr {[at 5] + 0.085}] 1.615 input signal
-lay::pin Q locali [expr {[at 38] + 0.145}] 1.445 [expr {[at 38] + 0.315}] 1.615 output signal
+flop::pin CLK input
+flop::pin D input
+flop::pin Q output
 lay::supply_ports
 
 lay::cell_end $outdir

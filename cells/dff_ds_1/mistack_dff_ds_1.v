@@ -1,0 +1,19 @@
+module mistack_dff_ds_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input CLK,
+    input D,
+    input SLEEP,
+    input SLEEPB,
+    output reg Q
+);
+
+    // a clock edge in sleep is outside the cell's rules, so it leaves Q unknown
+    always @(posedge CLK)
+        Q <= (!SLEEP && SLEEPB) ? D : 1'bx;
+
+endmodule

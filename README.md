@@ -13,6 +13,7 @@ compared with the PDK's own cells for area, delay and energy.
 | mistack_tap_1 | nwell tie to VPWR and substrate tie to VGND | drawn |
 | mistack_fill_1, mistack_fill_2 | rails and wells only | drawn |
 | mistack_dff_1 | plain master-slave flip-flop, the reference for the retention flops | drawn, no Liberty yet |
+| mistack_dff_ds_1 | dual-stack retention flip-flop | drawn, no Liberty yet |
 
 The row is 4.08 um high (12 tracks of 0.34 um) on the site `mistack_site` (0.46 um wide). Row
 cells are tapless, so a block places `mistack_tap_1` within 15 um of every cell along each well.
