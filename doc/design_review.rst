@@ -6,7 +6,8 @@ examined for faults in ordinary operation, at limits and mode changes, and again
 12 come from that design review, which worked some cases with short ngspice probes on a transistor sketch of
 the planned flop without layout parasitics, and their fixes are now part of the architecture. Cases A to C
 come from a second reading of the plan and rest on hand estimates only, because nothing was simulated for
-them, and their fixes are proposals that the architecture does not contain yet.
+them, and their fixes are proposals that the architecture does not contain yet. Row D was found while the dual-stack
+flop was built.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,8 @@ them, and their fixes are proposals that the architecture does not contain yet.
        sign-off configuration, and every deck and testbench takes it from there.
      - sleepleak at gmin 1e-15 and 1e-16 must agree within 2%. The characteriser's leakage deck on the kit's
        ``sky130_fd_sc_hd__dfxtp_1`` netlist must land within a factor of 2 of the kit's Liberty.
-     - Fix yes. Neither cover yet.
+     - Fix yes. sleepleak runs at both gmin values (sleepleak.gmin_pct). The dfxtp_1 leakage deck comes
+       with the characteriser, not yet.
    * - 2
      - The keepers do not conduct in active mode. With VVDD at VPWR the keeper nfets have Vgs = 0, and the
        keeper pfets likewise, so P5 and N5 carry every edge. At tt with 2 fF, VVDD drops to 1.32 V and VGNDV
@@ -42,8 +44,9 @@ them, and their fixes are proposals that the architecture does not contain yet.
      - The penalty testbench prints the held-Q disturbance and the excursion of both virtual rails against
        limits. A generator test draws a device at a strip's largest finger, which must be DRC clean, and
        must refuse one step past it.
-     - Generator test yes, in ``tests/layout.test`` for the logic strips. The sleep widths of the loop
-       follow with the dual-stack flop. Penalty testbench not yet.
+     - Yes. ``tests/layout.test`` draws the logic strips and mistack_dff_ds_1 at the top of every
+       sleep-width range and refuses a step past, and the penalty testbench prints penalty.disturb_frac
+       and the rails' excursion.
    * - 3
      - A transmission-gate master input connects a full-swing D to a node on the virtual rails. In sleep at
        tt with Q=1 and D at 1.8 V, 40 pA flows from the D driver while VPWR reads 0.3 pA. At ss the D source
@@ -53,7 +56,8 @@ them, and their fixes are proposals that the architecture does not contain yet.
        every source.
      - LVS of dff_1 against its schematic. sleepleak prints the current of each source and the current
        balance, with D from an ideal source and from a sleeping dff_ds_1.
-     - Fix yes, in the schematic of ``mistack_dff_1``, with LVS of dff_1. sleepleak not yet.
+     - Yes. The clocked-inverter input is in both schematics, and sleepleak prints every source's power,
+       the balance and the states with D from a sleeping flop.
    * - 4
      - The dff_1 retimer of the block reads the Q of the last dff_ds_1, which sleeps at 1.32 V or 0.53 V.
        That dff_1 then draws 317 nA at tt and 1.33 uA at ss, more than all 32 sleeping flops together.
@@ -120,7 +124,8 @@ them, and their fixes are proposals that the architecture does not contain yet.
      - In sleep the step is at most 1 us, with breakpoints at every edge. D toggles both ways during sleep,
        and SLEEP and SLEEPB are skewed by 2 ns both ways.
      - Each retention case at the step bound and at a tenth of it must give the same verdict, within 10 mV.
-     - No.
+     - Yes, retention.step_agree_mv. The retention testbench also catches the sleep-contact fault (P5's
+       only VPWR contact removed): Q no longer returns within 10% of VPWR after wake.
    * - 11
      - Dividing each loop term by the start point's value inverts the setup term, which is negative here
        (about -45 ps for dff_1 and -125 ps for the dual-stack sketch at a 1.5 ns CLK slew), and it blows up
@@ -135,7 +140,8 @@ them, and their fixes are proposals that the architecture does not contain yet.
      - Wrong result, for leakage per state.
      - Every leakage operating point is checked for the stored value and refused when it does not hold it.
      - A case with the wrong stored state, which must fail.
-     - No.
+     - Yes for the sleepleak testbench, whose test feeds it an operating point that lost its state (held
+       = 0, and the point is not used). The characteriser's leakage states come later.
    * - A
      - A sleeping flop holds Q at a reduced swing (near 1.3 V or 0.55 V at tt). The serial output leaves the
        block through a buf_2 on the true rails, and an awake gate reading such a Q draws about 317 nA at tt
@@ -172,6 +178,17 @@ them, and their fixes are proposals that the architecture does not contain yet.
      - In the retention testbench the rails settle in sleep, then D toggles continuously at the highest
        supported rate until they settle again. Q must hold the same margin as with D still.
      - No. It stands in ``signoff/pending`` until the retention testbench and the keeper sizing exist.
+   * - D
+     - The PDK's pfet_01v8_hvt at exactly W = L = 0.42 um stops every ss transient in ngspice 45 with
+       "timestep too small" at the device's inner drain node. It first showed in the logic check of
+       mistack_dff_ds_1 at ss_100C_1v60, then in a lone-device transient that fails at 0.42 um square and
+       runs at 0.43, 0.44, 0.45 and 0.50 um square.
+     - Blocks every ss proof of the dual-stack flop.
+     - The hvt devices (P5, P6, P7) are 0.45 um square, still W/L = 1 (the sizing document gives the
+       derivation).
+     - The logic check of sign-off at ss_100C_1v60 on the extracted mistack_dff_ds_1, and every bench at
+       that corner.
+     - Yes.
 
 Not faults
 ----------

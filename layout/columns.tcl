@@ -80,12 +80,15 @@ proc lay::split_gate {index ynpad yppad {nwidth ""} {pwidth ""}} {
 proc lay::gate_pad {gx px y {orient h}} {
     pad $px $y $orient
     if {$gx != $px} {
-        set narrow [expr {[rule licon_size] / 2.0 + [rule poly_licon_enclosure]}]
-        set half [expr {[rule poly_width] / 2.0}]
-        set left [expr {min($gx, $px)}]
-        set right [expr {max($gx, $px)}]
-        rect poly [expr {$left - $half}] [expr {$y - $narrow}] [expr {$right + $half}] [expr {$y + $narrow}]
+        poly_bar $gx $px $y
     }
+}
+
+# poly joining gates at x1 and x2, pad high, with no contact
+proc lay::poly_bar {x1 x2 y} {
+    set narrow [expr {[rule licon_size] / 2.0 + [rule poly_licon_enclosure]}]
+    set half [expr {[rule poly_width] / 2.0}]
+    rect poly [expr {min($x1, $x2) - $half}] [expr {$y - $narrow}] [expr {max($x1, $x2) + $half}] [expr {$y + $narrow}]
 }
 
 proc lay::m1_line {y x1 x2} {
@@ -130,4 +133,19 @@ proc lay::fingers {row x0 count width {length ""} {reach 0}} {
         gate $x $outer $inner $length
     }
     return [list $contacts $gates]
+}
+
+# the cross-coupled pair of the tie cells: the p drain at column 2 gates the n device, the n drain
+# at column 4 gates the p device, so column 2 rests high and column 4 low
+proc lay::tie_pair {} {
+    rail_contact n [col 2] [rule logic_nfet_width]
+    lassign [contact p [col 2] [rule logic_pfet_width]] - top
+    rect locali [expr {[col 2] - 0.085}] 0.96 [expr {[col 2] + 0.085}] $top
+    split_gate 3 0.96 2.62
+    gate_pad [col 3] [col 2] 0.96
+    gate_pad [col 3] [col 4] 2.62
+    lassign [contact n [col 4] [rule logic_nfet_width]] bottom
+    rect locali [expr {[col 4] - 0.085}] $bottom [expr {[col 4] + 0.085}] 2.62
+    rail_contact p [col 4] [rule logic_pfet_width]
+    strips 2 4
 }

@@ -66,6 +66,24 @@ namespace eval template {
         implant_width           0.38
 
         gmin                    1e-15
+
+        slew_1                  0.01
+        slew_2                  0.023
+        slew_3                  0.053
+        slew_4                  0.122
+        slew_5                  0.282
+        slew_6                  0.651
+        slew_7                  1.5
+        load_1                  0.5
+        load_2                  1.3
+        load_3                  3.4
+        load_4                  9.0
+        load_5                  23.6
+        load_6                  61.8
+        load_7                  162.0
+        constraint_slew_1       0.01
+        constraint_slew_2       0.5
+        constraint_slew_3       1.5
     }
 }
 
@@ -88,6 +106,8 @@ namespace eval template {
 #   n_finger_max             nwell_bottom - nwell_ndiff_spacing - ndiff_bottom
 #   p_finger_max             pdiff_top - nwell_pdiff_enclosure - nwell_bottom
 #   gmin                     siemens, in every deck, bench and [spice] options
+#   slew_N, load_N           characterisation grid, 20% to 80% input slew in ns and load in fF
+#   constraint_slew_N        data and clock slews of the setup and hold tables, ns
 
 proc template::check {table} {
     if {[catch {dict size $table}]} {

@@ -63,10 +63,26 @@ test layout-4 {two-finger devices, one of sleep length, draw clean between taps}
     row_drc $outdir mistack_fingers
 } -result 0
 
+test layout-6 {the dual-stack flop at the top of every sleep-width range draws clean between taps} -body {
+    lassign [draw mistack_dff_ds_1 $outdir MISTACK_SIZES {p5 1.0 keeper_n 0.84 keeper_p 0.84 n5 1.0}] code output
+    if {$code} {error $output}
+    row_drc $outdir mistack_dff_ds_1
+} -result 0
+
+test layout-7 {a header one grid step past its range is refused} -body {
+    lassign [draw mistack_dff_ds_1 $outdir.wide MISTACK_SIZES {p5 1.005}] code output
+    list $code [regexp {p5 width 1.005 is outside its range 0.45 to 1.00} $output]
+} -result {1 1}
+
+test layout-8 {a footer one grid step past its range is refused} -body {
+    lassign [draw mistack_dff_ds_1 $outdir.wide MISTACK_SIZES {n5 1.005}] code output
+    list $code [regexp {n5 width 1.005 is outside its range 0.50 to 1.00} $output]
+} -result {1 1}
+
 test layout-5 {a cell drawn with no generator fails} -body {
     lassign [draw mistack_nokit_1 $outdir.missing] code output
     list $code [regexp {expected one generator} $output]
 } -result {1 1}
 
-file delete -force $outdir $outdir.n $outdir.p $outdir.missing
+file delete -force $outdir $outdir.n $outdir.p $outdir.missing $outdir.wide
 cleanupTests

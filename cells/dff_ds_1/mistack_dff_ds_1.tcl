@@ -20,7 +20,7 @@ dict for {name range} $ranges {
     }
 }
 
-lay::cell_begin mistack_dff_ds_1 29 $lay::generator_path
+lay::cell_begin mistack_dff_ds_1 28 $lay::generator_path
 lay::implants
 
 # the hvt devices are 0.45 square, because at 0.42 square the PDK's pfet_01v8_hvt stops every
@@ -50,7 +50,8 @@ proc hvt {x length row width} {
 }
 
 # header side
-set xa 0.46
+set diff_end [expr {$half_licon + [lay::rule diff_licon_enclosure_end]}]
+set xa [expr {[lay::rule diff_edge_margin] + $diff_end}]
 set keeper_n [dict get $sizes keeper_n]
 set p5 [dict get $sizes p5]
 set n7 [expr {$xa + $to_gate + $keeper_length / 2.0}]
@@ -79,7 +80,7 @@ hvt $n6 $hvt_length p $p5
 lay::pad $n6 $sleep_y v
 
 # footer side
-set xb [expr {$xa_end + 0.56}]
+set xb [expr {$xa_end + 2 * $diff_end + [lay::rule diff_spacing]}]
 set keeper_p [dict get $sizes keeper_p]
 set n5 [dict get $sizes n5]
 set p6 [expr {$xb + $to_gate + $hvt_length / 2.0}]
@@ -117,8 +118,11 @@ set enclose [lay::rule nwell_pdiff_enclosure]
 set bottom [expr {[lay::rule pdiff_top] - max($p5, $keeper_p) - $enclose}]
 lay::hint HVTP 0 $bottom [expr {$xb_end + 0.145 + $enclose}] [lay::height]
 
-# core and its straps
-set base 18
+# core and its straps; an even column base keeps the core's pins on the li1 grid
+set base 16
+if {[lay::col [expr {2 + $base}]] - $diff_end - ($xb_end + $diff_end) < [lay::rule diff_spacing] - 1e-9} {
+    error "the core at column base $base overlaps the footer side"
+}
 flop::core $base lay::strap_supply
 lay::strap high $xa [lay::col [expr {36 + $base}]]
 lay::strap low $xb [lay::col [expr {36 + $base}]]

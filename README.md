@@ -15,6 +15,10 @@ compared with the PDK's own cells for area, delay and energy.
 | mistack_dff_1 | plain master-slave flip-flop, the reference for the retention flops | drawn, no Liberty yet |
 | mistack_dff_ds_1 | dual-stack retention flip-flop | drawn, no Liberty yet |
 
+The testbenches run on the extracted netlists at tt_025C_1v80 and ss_100C_1v60 and print the figures
+that the locked specification rows judge. The sizing of the dual-stack flop and its derivation from the
+thesis are in `doc/sizing.rst`.
+
 The row is 4.08 um high (12 tracks of 0.34 um) on the site `mistack_site` (0.46 um wide). Row
 cells are tapless, so a block places `mistack_tap_1` within 15 um of every cell along each well.
 Every number of the template is in the rule table `tech/template.tcl`. What is planned and not
@@ -30,6 +34,8 @@ built yet is listed in `signoff/pending`.
 | `flow/` | CDL, layout, site LEF and Verilog steps |
 | `views/` | generated views, committed: CDL, .mag, LEF, Verilog |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `bench/` | ngspice testbenches (retention, sleep leakage, active-mode penalty) and their post scripts |
+| `doc/` | design review, sizing of the dual-stack flop |
 | `tests/` | tcltest suite |
 
 ## Commands
