@@ -1,4 +1,4 @@
-CELLS := mistack_tap_1 mistack_fill_1 mistack_fill_2 mistack_dff_1 mistack_dff_ds_1
+CELLS := mistack_tap_1 mistack_fill_1 mistack_fill_2 mistack_inv_1 mistack_buf_2 mistack_buf_4 mistack_tiehi mistack_tielo mistack_isonand_1 mistack_dff_1 mistack_dff_ds_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/mistack.toml
@@ -13,7 +13,8 @@ LAYOUT_LIB := $(wildcard layout/*.tcl) tech/template.tcl flow/layout.tcl
 .SECONDEXPANSION:
 
 all: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.mag) \
-     build/layout/lef/mistack_site.lef $(CELLS:%=build/verilog/%.v) build/extracted/.done
+     build/layout/lef/mistack_site.lef $(CELLS:%=build/verilog/%.v) build/extracted/.done \
+     build/block/shift32.gds build/block/netlist/shift32.v
 
 build/cdl/%.cdl: $$(call schematic,%) flow/cdl.tcl
 	tclsh flow/cdl.tcl -out build/cdl $*
@@ -33,17 +34,31 @@ build/extracted/.done: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.m
 	signoff extract $(CONFIG) $(CELLS)
 	touch $@
 
+build/block/netlist/shift32.v: block/netlist.tcl
+	@mkdir -p build/block/netlist
+	tclsh block/netlist.tcl $@
+
+build/block/shift32.odb: block/shift32.v block/flow.tcl $(CELLS:%=build/layout/mag/%.mag) build/layout/lef/mistack_site.lef
+	@mkdir -p build/block
+	openroad -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
+	@grep "^flow: done" build/block/flow.log
+
+build/block/shift32.gds: build/block/shift32.odb block/gds.tcl
+	$(MAGIC) block/gds.tcl > build/block/gds.log 2>&1 || { tail -5 build/block/gds.log; exit 1; }
+
 # copy the built views over the committed ones
 views: all
 	cp build/cdl/*.cdl views/cdl/
 	cp build/layout/mag/*.mag views/mag/
 	cp build/layout/lef/*.lef views/lef/
 	cp build/verilog/*.v views/verilog/
+	cp build/block/netlist/shift32.v block/shift32.v
 
 # both run even when the first fails, so one CI pass reports everything
 test: all
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
+	tclsh block/check.tcl $(CONFIG) block/shift32.v || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 

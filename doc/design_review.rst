@@ -65,7 +65,8 @@ flop was built.
      - The dff_1 registers the serial input instead, so it drives a sleeping flop and never reads one.
      - A project check on the block netlist (``block/check.tcl``) that every load of a dff_ds_1 Q is a
        dff_ds_1 D, with a planted case that must fail.
-     - No. It comes with the block.
+     - Yes. ``make test`` runs the check on ``block/shift32.v``, and ``tests/block.test`` has a dff_1 and
+       a buf_2 reading a dff_ds_1 Q, both refused.
    * - 5
      - buf_2 and the fill cells reach the block only if clock-tree synthesis or placement happens to choose
        them, and the release 3 flops are absent, so the routed check fails.
@@ -73,7 +74,8 @@ flop was built.
      - The block netlist instantiates every row cell by name. Each new row cell joins the block in the issue
        that adds it.
      - The same netlist check counts every row cell.
-     - No. It comes with the block.
+     - Yes. The check names a row cell with no instance, and the routed check of sign-off finds every row
+       cell as drawn in the routed shift32.
    * - 6
      - With one ngspice process per measurement, release 1 needs about 2,150 starts at 4.4 to 5.9 s of model
        loading each, which is 79 minutes on 2 cores. At release 3, plain bisection on the 3x3 constraint
@@ -155,7 +157,10 @@ flop was built.
        isolation cell adds an inverter.
      - The block netlist check, applied to the routed netlist with the isolation cell allowed, and a planted
        case that must fail.
-     - No. It stands in ``signoff/pending`` until the block exists.
+     - Yes. ``mistack_isonand_1`` feeds the serial output (through an inverter and buf_2, so SOUT keeps its
+       polarity), the check allows only a dff_ds_1 D or the isolation cell's A on a dff_ds_1 Q, and
+       ``tests/block.test`` refuses the same Q on the isolation cell's SLEEPB and on a buf_2. The check
+       reads the block's source netlist, not the routed one, because the flow adds no logic.
    * - B
      - The port rule holds CLK low only until SLEEP has fallen. The wake row gives Q up to 10 ns to recover
        and SLEEPB may lag by 2 ns, so a legal clock edge 1 ns after SLEEP falls meets virtual rails that

@@ -102,8 +102,14 @@ proc flop::core {base supply} {
     lay::rect locali [expr {[flop::at 38] - 0.085}] 1.0 [expr {[flop::at 38] + 0.315}] 3.0
 
     # met1 tracks with their contacts
+    # ckb dips under the clock inverters, so that a via to the CLK pin fits between it and m
+    set dip 0.82
+    lay::m1_line $dip [flop::at 11] [flop::at 15]
+    lay::wire metal1 [flop::at 11] $dip [flop::at 11] $lo
+    lay::wire metal1 [flop::at 15] $dip [flop::at 15] $lo
     foreach {y x1 x2} [list \
-            $lo [flop::at 5] [flop::at 30] \
+            $lo [flop::at 5] [flop::at 11] \
+            $lo [flop::at 15] [flop::at 30] \
             $ckp_lo [flop::at 16] [flop::at 23] \
             $m_track [flop::at 8] [flop::at_left 26] \
             $mb_track $mb_via [flop::at 19] \

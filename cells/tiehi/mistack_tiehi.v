@@ -1,0 +1,13 @@
+module mistack_tiehi (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    output HI
+);
+
+    assign HI = 1'b1;
+
+endmodule

@@ -14,6 +14,14 @@ compared with the PDK's own cells for area, delay and energy.
 | mistack_fill_1, mistack_fill_2 | rails and wells only | drawn |
 | mistack_dff_1 | plain master-slave flip-flop, the reference for the retention flops | drawn, no Liberty yet |
 | mistack_dff_ds_1 | dual-stack retention flip-flop | drawn, no Liberty yet |
+| mistack_inv_1 | inverter | drawn, no Liberty yet |
+| mistack_buf_2 | buffer | drawn, no Liberty yet |
+| mistack_buf_4 | sleep-tree and clock-tree buffer | drawn, no Liberty yet |
+| mistack_tiehi, mistack_tielo | constant 1 and 0 | drawn, no Liberty yet |
+| mistack_isonand_1 | NAND of A and SLEEPB on the true rails, to isolate a sleeping flop's Q | drawn, no Liberty yet |
+
+A sleeping retention flop holds Q at a reduced swing, so only another retention flop's D or the
+isolation cell's A may read it. `block/check.tcl` enforces this on a block netlist.
 
 The testbenches run on the extracted netlists at tt_025C_1v80 and ss_100C_1v60 and print the figures
 that the locked specification rows judge. The sizing of the dual-stack flop and its derivation from the
@@ -33,10 +41,20 @@ built yet is listed in `signoff/pending`.
 | `cells/<base>/` | per cell: xschem schematic and symbol, layout generator, behavioural Verilog |
 | `flow/` | CDL, layout, site LEF and Verilog steps |
 | `views/` | generated views, committed: CDL, .mag, LEF, Verilog |
+| `block/` | the shift32 test block: netlist generator, OpenROAD flow, Magic GDS step, netlist check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `bench/` | ngspice testbenches (retention, sleep leakage, active-mode penalty) and their post scripts |
 | `doc/` | design review, sizing of the dual-stack flop |
 | `tests/` | tcltest suite |
+
+## Block
+
+`block/shift32` is a 32-stage shift register of `mistack_dff_ds_1`, registered at its input by
+`mistack_dff_1`, with a buf_4 tree for each of CLK, SLEEP and SLEEPB (SLEEPB made by an inv_1) and
+its serial output isolated by `mistack_isonand_1`. Every row cell is instantiated by name. The clock
+tree is written into the netlist because the cells have no Liberty yet. `block/flow.tcl` places and
+routes it with OpenROAD on `mistack_site` with taps every 14 um, and `block/gds.tcl` writes its GDS
+with Magic from the DEF and the cells' layouts.
 
 ## Commands
 
