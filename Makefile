@@ -2,6 +2,7 @@ CELLS := mistack_tap_1 mistack_fill_1 mistack_fill_2 mistack_inv_1 mistack_buf_2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG := signoff/mistack.toml
+JOBS := $(shell nproc)
 
 generator = $(wildcard cells/*/$(1).tcl)
 schematic = $(wildcard cells/*/$(1).sch) $(wildcard cells/*/$(1).sym)
@@ -14,7 +15,8 @@ LAYOUT_LIB := $(wildcard layout/*.tcl) tech/template.tcl flow/layout.tcl
 
 all: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.mag) \
      build/layout/lef/mistack_site.lef $(CELLS:%=build/verilog/%.v) build/extracted/.done \
-     build/block/shift32.gds build/block/netlist/shift32.v
+     build/block/shift32.gds build/block/netlist/shift32.v build/char/.done \
+     build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 
 build/cdl/%.cdl: $$(call schematic,%) flow/cdl.tcl
 	tclsh flow/cdl.tcl -out build/cdl $*
@@ -27,12 +29,22 @@ build/layout/mag/%.mag: $$(call generator,%) $(LAYOUT_LIB)
 build/layout/lef/mistack_site.lef: flow/site.tcl tech/template.tcl
 	tclsh flow/site.tcl $@
 
-build/verilog/%.v: $$(call model,%) flow/verilog.tcl
-	tclsh flow/verilog.tcl $* build/verilog
+build/verilog/%.v: $$(call model,%) flow/verilog.tcl build/char/.done
+	tclsh flow/verilog.tcl $* build/verilog build/char/specify
+
+# characterisation: every cell at both corners into build/char/lib, with the specify blocks
+build/char/.done: build/extracted/.done $(wildcard char/*.tcl) tech/template.tcl $(CELLS:%=build/layout/lef/%.lef)
+	rm -rf build/char
+	tclsh char/char.tcl -j $(JOBS) build/char
+	touch $@
 
 build/extracted/.done: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.mag)
 	signoff extract $(CONFIG) $(CELLS)
 	touch $@
+
+# the kit's flop, for the leakage deck's check against the kit's Liberty (tests/char.test)
+build/extracted/sky130_fd_sc_hd__dfxtp_1.spice: build/extracted/.done
+	signoff extract $(CONFIG) sky130_fd_sc_hd__dfxtp_1
 
 build/block/netlist/shift32.v: block/netlist.tcl
 	@mkdir -p build/block/netlist
@@ -52,6 +64,8 @@ views: all
 	cp build/layout/mag/*.mag views/mag/
 	cp build/layout/lef/*.lef views/lef/
 	cp build/verilog/*.v views/verilog/
+	mkdir -p views/lib
+	cp build/char/lib/*.lib views/lib/
 	cp build/block/netlist/shift32.v block/shift32.v
 
 # both run even when the first fails, so one CI pass reports everything

@@ -7,7 +7,7 @@ examined for faults in ordinary operation, at limits and mode changes, and again
 the planned flop without layout parasitics, and their fixes are now part of the architecture. Cases A to C
 come from a second reading of the plan and rest on hand estimates only, because nothing was simulated for
 them, and their fixes are proposals that the architecture does not contain yet. Row D was found while the dual-stack
-flop was built.
+flop was built, rows E to K while the cells were characterised.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,8 @@ flop was built.
        is stated in counts.
      - The characteriser logs its starts and transients, and a test holds them to the budget's counts with a
        case just past the limit. A timed CI run on 2 cores.
-     - No.
+     - Yes: the char counts tests (char-counts-1 to 5) and the characteriser itself, which fails above 6
+       starts for a cell and corner; the timed CI run is in the closing note of the characterisation.
    * - 7
      - The loop and the fault copies of sign-off had no budget. A candidate costs about 70 core-seconds, and
        the inverted-leakage fault would rerun the whole loop in its copy. Four flops at 10 candidates come to
@@ -143,7 +144,8 @@ flop was built.
      - Every leakage operating point is checked for the stored value and refused when it does not hold it.
      - A case with the wrong stored state, which must fail.
      - Yes for the sleepleak testbench, whose test feeds it an operating point that lost its state (held
-       = 0, and the point is not used). The characteriser's leakage states come later.
+       = 0, and the point is not used), and for the characteriser, whose tests feed it operating points
+       that lost Q and the master's value (char-leakage-2 and 3), which must fail.
    * - A
      - A sleeping flop holds Q at a reduced swing (near 1.3 V or 0.55 V at tt). The serial output leaves the
        block through a buf_2 on the true rails, and an awake gate reading such a Q draws about 317 nA at tt
@@ -193,6 +195,77 @@ flop was built.
        derivation).
      - The logic check of sign-off at ss_100C_1v60 on the extracted mistack_dff_ds_1, and every bench at
        that corner.
+     - Yes.
+   * - E
+     - In the characteriser's deck for mistack_isonand_1, the A arc left a pulse on A's source, and setting
+       A's DC level for the SLEEPB arc did not remove it, so A kept pulsing while the SLEEPB tables were
+       measured. The SLEEPB to Y fall delay came out 2198 ps where ngspice gives 568 ps for the same
+       point (signoff's arcs check at tt, load 61.8 fF).
+     - Wrong result, for the isolation cell's SLEEPB timing.
+     - Every input source is a pulse from the start, and each side input of an arc is set to a steady
+       pulse at its level.
+     - Signoff's arcs check on mistack_isonand_1, SLEEPB to Y, at both corners.
+     - Yes.
+   * - F
+     - The hold tables were filed under the D edge that goes into the stored value, as for setup. For
+       hold the edge that matters is the one out of it, after the clock, so rise and fall were swapped:
+       signoff's arcs check found the dff_ds_1 tt fall hold 17 ps short (120.1 ps in the table, the cell
+       still failing at 137.2 ps at a CLK slew of 500 ps) and the rise hold too long.
+     - Wrong result, optimistic hold.
+     - ``char::constraint_order`` gives the stored value of each Liberty group, for setup and for hold.
+     - The char test of the order (char-order-1) and signoff's arcs check of every hold table.
+     - Yes.
+   * - G
+     - A transient step of at most 20 ps puts a 27 ps output slew 9% high (buf_2 at ss, input slew
+       282 ps, load 0.5 fF: 29.8 ps against 27.3 ps from signoff's ngspice run).
+     - Wrong result, at the lightest loads.
+     - The largest step is 5 ps on light loads, growing with the load's window (27.5 ps for that point).
+     - Signoff's arcs check of every delay and slew table.
+     - Yes.
+   * - H
+     - Q of mistack_dff_ds_1 is driven from VVDD, which dips at every clock edge through the small
+       header P5 (design review row of the CLK-to-Q ratio in ``signoff/pending``). At ss with the lightest
+       loads the dip takes a high Q to about 80% of the supply before Q falls, so the 20% to 80% fall slew
+       depends on how far VVDD has recovered. With D set up 2.25 ns before the edge the table gave
+       515.8 ps where signoff's run from rest gives 230.5 ps; with D 5 ns before the edge a probe gives
+       234 ps.
+     - Wrong result, in one corner of the CLK to Q fall tables; the dip is a property of the release 1
+       sizing.
+     - The flop timing sets D up 0.45 of the frame before the edge for dff_ds_1, so VVDD recovers as in
+       a cell whose D is stable. The dip itself goes with the P5 and N5 sizing of release 2.
+     - Signoff's arcs check of mistack_dff_ds_1 at ss_100C_1v60.
+     - Yes for the table; the dip stays open with the CLK-to-Q ratio row.
+   * - I
+     - The characteriser's leakage deck on the kit's sky130_fd_sc_hd__dfxtp_1 gives 10.1 pW to 20.5 pW per
+       state at tt, against 8.0 pW to 9.2 pW in the kit's Liberty: 2.25 times at CLK & D & Q. The mean of
+       the eight states is 1.81 times the kit's. Why the combined models leak more than the kit's own
+       tables was not looked into.
+     - Doubt on every leakage figure by up to a factor of 2.25; the ratios of the sleepleak bench are not
+       touched, as both flops use the same models.
+     - None yet.
+     - The char leakage tests: the mean within a factor of 2 (char-leak-2), and each state, a listed miss
+       (char-leak-5) in ``tests/misses``.
+     - Yes.
+
+   * - J
+     - The constraint sweep chains its samples in one transient, and D's PWL went straight from the last
+       point of one sample to the first of the next, so D drifted linearly across the whole of the
+       earlier sample, through its clock edges. In the low-pulse search of mistack_dff_1 at tt the
+       master saw D near 0.8 V during the pulse, and the minimum low pulse came out 0.91 ns where a
+       separate deck works at half of that.
+     - Wrong result, for every constraint and pulse width, worst for the pulse widths.
+     - D holds its level up to the start of each sample and then steps in one ramp of its slew; the
+       dff_1 tt minimum low pulse is now 0.28 ns.
+     - The char test that D moves only in ramps of its slew (char-search-7); the pulse width decks
+       (char-width-1 and 2); signoff's arcs check of every setup and hold.
+     - Yes.
+   * - K
+     - The low-pulse search started CLK's fall one ramp early, so the pulse between 50% points was the
+       offset plus one ramp (17 ps at the 10 ps slew) while the table held the offset.
+     - Wrong result, optimistic by one ramp.
+     - The fall starts at the offset before the next rise, so both 50% points are the offset apart.
+     - The pulse width decks (char-width-1 and 2), which build the pulse between 50% points on their
+       own.
      - Yes.
 
 Not faults

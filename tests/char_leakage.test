@@ -1,0 +1,153 @@
+package require tcltest 2
+namespace import tcltest::*
+
+# leakage against references that char/ did not make: the sleepleak bench's per-state figures for
+# the sleep rows of mistack_dff_ds_1, and the kit's Liberty for the leakage deck on the kit's own flop.
+# Both run ngspice, on the netlists that signoff extract wrote under build/extracted.
+
+set leak_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $leak_root char lib.tcl]
+source [file join $leak_root bench sleepleak.tcl]
+set leak_count 0
+
+proc leak_scratch {} {
+    global leak_count
+    set folder [file join [temporaryDirectory] char_leakage [incr leak_count]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc leak_read {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the leakage_power rows of one cell of a Liberty file, as a dict of the when string without spaces
+# to the value in the file's unit; fails when the cell or its rows are not there
+proc leak_rows {path cell} {
+    set text [leak_read $path]
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        set start [string first "cell ($cell)" $text]
+    }
+    if {$start < 0} {
+        error "$path: no cell $cell"
+    }
+    set end [string first "\n    cell (" $text [expr {$start + 1}]]
+    set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set rows {}
+    foreach {- first second} [regexp -all -inline {leakage_power \(\) \{\s*([^\}]*?)\s*;\s*([^\}]*?)\s*;\s*\}} $body] {
+        set when ""
+        set value ""
+        foreach field [list $first $second] {
+            if {[regexp {^when\s*:\s*"([^"]*)"$} $field -> w]} {
+                set when [string map {" " ""} $w]
+            } elseif {[regexp {^value\s*:\s*(\S+)$} $field -> v]} {
+                set value $v
+            }
+        }
+        if {$when eq "" || ![string is double -strict $value]} {
+            error "$path: cannot read a leakage_power row of $cell: $first; $second"
+        }
+        dict set rows $when $value
+    }
+    if {![dict size $rows]} {
+        error "$path: no leakage_power rows in $cell"
+    }
+    return $rows
+}
+
+# the greatest ratio, either way up, between two powers
+proc leak_factor {a b} {
+    expr {max($a / $b, $b / $a)}
+}
+
+test char-leak-1 {the sleep rows of dff_ds_1 at tt are within 1.35 of the sleepleak bench} -body {
+    global leak_root
+    set folder [leak_scratch]
+    set deck [split [leak_read [file join $leak_root bench sleepleak.sp]] \n]
+    set lines [list "* sleepleak bench with its models and netlists, for tests/char_leakage.test" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".include [file join $leak_root build extracted mistack_dff_ds_1.spice]" \
+        ".include [file join $leak_root build extracted mistack_dff_1.spice]" \
+        ".param vdd=1.8" ".temp 25"]
+    set channel [open [file join $folder sleepleak.sp] w]
+    puts $channel [join [concat $lines [lrange $deck 1 end]] \n]
+    close $channel
+    exec sh -c "cd '$folder' && ngspice -b sleepleak.sp > sleepleak.log 2>&1"
+    set figures [sleepleak::figures [bench::read_raw [file join $folder raw.txt]]]
+    set rows [leak_rows [file join $leak_root build char lib mistack_tt_025C_1v80.lib] mistack_dff_ds_1]
+    set report {}
+    foreach q {0 1} {
+        foreach d {0 1} {
+            set when [expr {$d ? "D" : "!D"}]
+            set when "!CLK&$when&SLEEP&!SLEEPB&[expr {$q ? "Q" : "!Q"}]"
+            set bench_pw [dict get $figures ds_q${q}d${d}_pw]
+            set liberty_pw [expr {[dict get $rows $when] * 1e3}]
+            lappend report q${q}d$d [expr {[leak_factor $bench_pw $liberty_pw] <= 1.35}]
+        }
+    }
+    set report
+} -result {q0d0 1 q0d1 1 q1d0 1 q1d1 1}
+
+# the leakage deck of char/ on the kit's flop; its 8 states match the kit's when strings
+proc leak_kit {gmin} {
+    set cell sky130_fd_sc_hd__dfxtp_1
+    # its latches' nets, read from the extracted netlist: the slave's node follows Q through two
+    # inverters, the master's follows D through two while CLK is low
+    dict set char::cells $cell {kind flop inputs {CLK D} outputs {Q} held {} storage {q s sb m mb}
+        names {s a_891_413 sb a_1059_315 m a_634_159 mb a_466_413}}
+    set saved [template::get gmin]
+    dict set template::table gmin $gmin
+    try {
+        set netlist [file join $::leak_root build extracted $cell.spice]
+        set states [char::leakage $cell tt_025C_1v80 $netlist [leak_scratch]]
+    } finally {
+        dict set template::table gmin $saved
+    }
+    set kit [leak_rows [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+        sky130_fd_sc_hd__tt_025C_1v80.lib] $cell]
+    set factors {}
+    set ours 0.0
+    set theirs 0.0
+    foreach {name when power} $states {
+        set key [string map {" " ""} $when]
+        if {![dict exists $kit $key]} {
+            error "the kit's Liberty has no state $key"
+        }
+        lappend factors [leak_factor [expr {$power * 1e9}] [dict get $kit $key]]
+        set ours [expr {$ours + $power * 1e9}]
+        set theirs [expr {$theirs + [dict get $kit $key]}]
+    }
+    if {[llength $factors] != 8} {
+        error "[llength $factors] states of the kit's flop, not 8"
+    }
+    return [list [leak_factor $ours $theirs] [tcl::mathfunc::max {*}$factors]]
+}
+
+test char-leak-2 {the leakage deck on the kit's dfxtp_1 at gmin 1e-15: the mean of its 8 states is within 2 of the kit's} -body {
+    lassign [leak_kit [template::get gmin]] mean worst
+    expr {$mean <= 2.0 ? "within" : "outside: $mean"}
+} -result within
+
+test char-leak-3 {the same deck at ngspice's default gmin of 1e-12 falls outside a factor of 2} -body {
+    lassign [leak_kit 1e-12] mean worst
+    expr {$mean > 2.0 ? "outside" : "within: $mean"}
+} -result outside
+
+test char-leak-5 {the leakage deck on the kit's dfxtp_1 at gmin 1e-15: each state is within 2 of the kit's} -body {
+    lassign [leak_kit [template::get gmin]] mean worst
+    expr {$worst <= 2.0 ? "within" : "outside: $worst"}
+} -result within
+
+test char-leak-4 {a Liberty cell with no leakage rows fails} -body {
+    leak_rows [file join $::leak_root tests cases char ok.log] mistack_dff_1
+} -returnCodes error -match glob -result {*no cell mistack_dff_1}
+
+cleanupTests

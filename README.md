@@ -12,16 +12,45 @@ compared with the PDK's own cells for area, delay and energy.
 |---|---|---|
 | mistack_tap_1 | nwell tie to VPWR and substrate tie to VGND | drawn |
 | mistack_fill_1, mistack_fill_2 | rails and wells only | drawn |
-| mistack_dff_1 | plain master-slave flip-flop, the reference for the retention flops | drawn, no Liberty yet |
-| mistack_dff_ds_1 | dual-stack retention flip-flop | drawn, no Liberty yet |
-| mistack_inv_1 | inverter | drawn, no Liberty yet |
-| mistack_buf_2 | buffer | drawn, no Liberty yet |
-| mistack_buf_4 | sleep-tree and clock-tree buffer | drawn, no Liberty yet |
-| mistack_tiehi, mistack_tielo | constant 1 and 0 | drawn, no Liberty yet |
-| mistack_isonand_1 | NAND of A and SLEEPB on the true rails, to isolate a sleeping flop's Q | drawn, no Liberty yet |
+| mistack_dff_1 | plain master-slave flip-flop, the reference for the retention flops | drawn, characterised |
+| mistack_dff_ds_1 | dual-stack retention flip-flop | drawn, characterised |
+| mistack_inv_1 | inverter | drawn, characterised |
+| mistack_buf_2 | buffer | drawn, characterised |
+| mistack_buf_4 | sleep-tree and clock-tree buffer | drawn, characterised |
+| mistack_tiehi, mistack_tielo | constant 1 and 0 | drawn, characterised |
+| mistack_isonand_1 | NAND of A and SLEEPB on the true rails, to isolate a sleeping flop's Q | drawn, characterised |
 
 A sleeping retention flop holds Q at a reduced swing, so only another retention flop's D or the
 isolation cell's A may read it. `block/check.tcl` enforces this on a block netlist.
+
+## Characterisation
+
+`char/char.tcl` characterises every cell with the project's own ngspice runs on the netlists that
+`signoff extract` writes, at tt_025C_1v80 (1.8 V, 25 C) and ss_100C_1v60 (1.6 V, 100 C), and writes
+`views/lib/mistack_<corner>.lib` and the specify blocks of `views/verilog/<cell>.v`. A job is one
+cell, one corner and one kind of table (combinational timing, flop timing, constraints, leakage); a
+worker for each core runs one job at a time in its own folder under `build/char`, one ngspice
+session a job (the constraints take a sweep and three secant sessions), with one thread. Every deck
+includes the kit's `libs.tech/combined/sky130.lib.spice` at the corner and sets gmin to 1e-15.
+
+- delay, slew and internal energy: 7 input slews by 7 loads (`slew_N`, `load_N` in the rule table),
+  20% to 80% slews, 50% delays, straight input ramps;
+- setup and hold: 3 CLK slews by 3 D slews, the D-to-CLK offset at which CLK-to-Q is pushed out by
+  10%, from a sweep in one transient and three secant or halving steps; the table holds the last
+  passing offset, so it errs on the safe side by up to an eighth of the sweep's bracket;
+- minimum CLK pulse widths, by the same search;
+- input capacitance from the charge a pin takes over a swing; leakage from DC operating points of
+  every input and stored state, each checked to have kept its stored value; the dual-stack flop's
+  sleep states are rows of `leakage_power` with `when` on SLEEP, SLEEPB, D and Q.
+
+`build/char/counts.tsv` logs the ngspice starts and transients of every job; the run fails above 6
+starts for a cell and corner.
+
+Signoff's liberty, logic and arcs checks judge the tables. What they do not simulate is checked by
+the project's tests: the sleep rows of the dual-stack flop against the sleepleak bench
+(`tests/char_leakage.test`), the leakage deck on the kit's sky130_fd_sc_hd__dfxtp_1 against the
+kit's Liberty, the minimum pulse widths of mistack_dff_1 by a deck of their own, and the SLEEP and
+SLEEPB capacitance against a hand bound from the extracted netlist (`tests/char_figures.test`).
 
 The testbenches run on the extracted netlists at tt_025C_1v80 and ss_100C_1v60 and print the figures
 that the locked specification rows judge. The sizing of the dual-stack flop and its derivation from the
@@ -40,7 +69,8 @@ built yet is listed in `signoff/pending`.
 | `layout/` | Magic Tcl library: cell frame, strips, gates, contacts, band wiring |
 | `cells/<base>/` | per cell: xschem schematic and symbol, layout generator, behavioural Verilog |
 | `flow/` | CDL, layout, site LEF and Verilog steps |
-| `views/` | generated views, committed: CDL, .mag, LEF, Verilog |
+| `char/` | characteriser: decks, searches, Liberty and specify writers |
+| `views/` | generated views, committed: CDL, .mag, LEF, Liberty, Verilog |
 | `block/` | the shift32 test block: netlist generator, OpenROAD flow, Magic GDS step, netlist check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `bench/` | ngspice testbenches (retention, sleep leakage, active-mode penalty) and their post scripts |
@@ -52,15 +82,20 @@ built yet is listed in `signoff/pending`.
 `block/shift32` is a 32-stage shift register of `mistack_dff_ds_1`, registered at its input by
 `mistack_dff_1`, with a buf_4 tree for each of CLK, SLEEP and SLEEPB (SLEEPB made by an inv_1) and
 its serial output isolated by `mistack_isonand_1`. Every row cell is instantiated by name. The clock
-tree is written into the netlist because the cells have no Liberty yet. `block/flow.tcl` places and
+tree is written into the netlist; the flow does not build one. `block/flow.tcl` places and
 routes it with OpenROAD on `mistack_site` with taps every 14 um, and `block/gds.tcl` writes its GDS
 with Magic from the DEF and the cells' layouts.
 
 ## Commands
 
-    make          # builds every view into build/ and extracts every cell with signoff extract
+    make          # builds every view into build/, extracts every cell with signoff extract and
+                  # characterises them (make JOBS=N sets the workers, by default one a core)
     make test     # runs the tcltest suite and signoff run signoff/mistack.toml
     make views    # copies the built views over the committed ones
+
+`tests/all.tcl` prints passed, failed, skipped and listed misses: a test named in `tests/misses`
+fails today, runs and prints, and does not fail the suite; it fails the suite once it passes, so
+that the list is mended.
 
 `.ci/run` installs the Debian packages it uses, runs `make test` with an empty HOME and prints
 `signoff/pending` at the end.
