@@ -13,28 +13,28 @@ proc char_case {name} {
 # --- the ngspice output parser
 
 test char-parse-1 {a log with every expected result parses} -body {
-    set results [char::parse [char_case ok.log] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}]
+    set results [char::parse [char_case ok.txt] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}]
     list [dict get $results A.Y.0.0.fall_delay] [dict get $results A.Y.0.0.rise_delay]
 } -result {1.25e-11 2.5e-11}
 
 test char-parse-2 {a measure that was never printed fails with the deck's name} -body {
-    char::parse [char_case missing.log] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}
+    char::parse [char_case missing.txt] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}
 } -returnCodes error -result {char: missing.sp: no value for A.Y.0.0.rise_delay (a measure failed or the run stopped)}
 
 test char-parse-3 {a failed measure, an empty echo, fails with the deck's name} -body {
-    char::parse [char_case failed.log] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}
+    char::parse [char_case failed.txt] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}
 } -returnCodes error -result {char: failed.sp: cannot read 'result A.Y.0.0.rise_delay '}
 
 test char-parse-4 {a garbled number fails with the deck's name} -body {
-    char::parse [char_case garbled.log] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}
+    char::parse [char_case garbled.txt] {A.Y.0.0.fall_delay A.Y.0.0.rise_delay}
 } -returnCodes error -result {char: garbled.sp: A.Y.0.0.rise_delay is not a number (2.5e-1.1)}
 
 test char-parse-5 {a missing log fails with the deck's name} -body {
-    char::parse [char_case nothing.log] {A.Y.0.0.fall_delay}
+    char::parse [char_case nothing.txt] {A.Y.0.0.fall_delay}
 } -returnCodes error -result {char: nothing.sp: no ngspice output}
 
 test char-parse-6 {an optional key may come back empty, a required one may not} -body {
-    dict size [char::parse [char_case failed.log] {A.Y.0.0.fall_delay} *.rise_delay]
+    dict size [char::parse [char_case failed.txt] {A.Y.0.0.fall_delay} *.rise_delay]
 } -result 2
 
 # --- the constraint search, on a model of a flop in place of ngspice: a sample at an offset at or

@@ -147,7 +147,7 @@ test char-leak-5 {the leakage deck on the kit's dfxtp_1 at gmin 1e-15: each stat
 } -result within
 
 test char-leak-4 {a Liberty cell with no leakage rows fails} -body {
-    leak_rows [file join $::leak_root tests cases char ok.log] mistack_dff_1
+    leak_rows [file join $::leak_root tests cases char ok.txt] mistack_dff_1
 } -returnCodes error -match glob -result {*no cell mistack_dff_1}
 
 cleanupTests
