@@ -33,7 +33,8 @@ build/verilog/%.v: $$(call model,%) flow/verilog.tcl build/char/.done
 	tclsh flow/verilog.tcl $* build/verilog build/char/specify
 
 # characterisation: every cell at both corners into build/char/lib, with the specify blocks
-build/char/.done: build/extracted/.done $(wildcard char/*.tcl) tech/template.tcl $(CELLS:%=build/layout/lef/%.lef)
+# the cells' LEF, which give the Liberty areas, come with their .mag
+build/char/.done: build/extracted/.done $(wildcard char/*.tcl) tech/template.tcl $(CELLS:%=build/layout/mag/%.mag)
 	rm -rf build/char
 	tclsh char/char.tcl -j $(JOBS) build/char
 	touch $@
