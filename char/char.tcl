@@ -100,6 +100,11 @@ proc area {cell} {
     return [expr {$width * $height}]
 }
 
+# energy the supplies deliver in one window of a timing point (supply_WINDOW and body_WINDOW charges)
+proc energy {timing point window vdd} {
+    expr {-$vdd * ([dict get $timing $point.supply_$window] + [dict get $timing $point.body_$window])}
+}
+
 # comb arcs: supply energy in each window, less the load's CV2 where the output rose
 proc comb_cell {cell corner} {
     global specify
@@ -138,7 +143,7 @@ proc comb_cell {cell corner} {
                     set row {}
                     for {set j 0} {$j < 7} {incr j} {
                         set point $prefix.$i.$j
-                        set energy [expr {-$vdd * ([dict get $timing $point.supply_${window}_charge] + [dict get $timing $point.body_${window}_charge])}]
+                        set energy [energy $timing $point ${window}_charge $vdd]
                         if {$edge eq "rise"} {
                             set energy [expr {$energy - [lindex $loads $j] * 1e-15 * $vdd * $vdd}]
                         }
@@ -165,11 +170,6 @@ proc tie_cell {cell corner} {
         append text "            related_power_pin : VPWR ;\n            related_ground_pin : VGND ;\n        \}\n"
     }
     return $text
-}
-
-# energy a flop's supplies deliver in one window of a timing point
-proc energy {timing point window vdd} {
-    expr {-$vdd * ([dict get $timing $point.supply_$window] + [dict get $timing $point.body_$window])}
 }
 
 proc flop_cell {cell corner} {

@@ -6,8 +6,8 @@ namespace eval char {
     # logic of each cell: inputs, outputs with their functions, and the arcs to characterise; an arc is
     # {input output sense side-inputs}, the side inputs at the values that let the input through.
     # A flop's held pins keep their level in active mode; slow scales its timing frame with the load,
-    # frame is its base (10 ns unless given) and lead how early in it D sets up (0.2); storage and
-    # names pick the nodes that its leakage states give a nodeset and check
+    # frame is its base (10 ns unless given); storage and names pick the nodes that its leakage
+    # states give a nodeset and check
     variable cells {
         mistack_tap_1     {kind none}
         mistack_fill_1    {kind none}
@@ -20,7 +20,7 @@ namespace eval char {
         mistack_tiehi     {kind tie inputs {} outputs {HI 1}}
         mistack_tielo     {kind tie inputs {} outputs {LO 0}}
         mistack_dff_1     {kind flop inputs {CLK D} outputs {Q IQ} held {} frame 6e-9}
-        mistack_dff_ds_1  {kind flop inputs {CLK D SLEEP SLEEPB} outputs {Q IQ} held {SLEEP 0 SLEEPB 1} slow 5 lead 0.45}
+        mistack_dff_ds_1  {kind flop inputs {CLK D SLEEP SLEEPB} outputs {Q IQ} held {SLEEP 0 SLEEPB 1} slow 5}
     }
     variable corners {
         tt_025C_1v80 {process tt vdd 1.8 temp 25}
@@ -236,9 +236,9 @@ proc char::comb_timing {cell corner netlist} {
 
 # flop timing over the CLK slew by load grid. Each point runs one transient of four clock periods F
 # (longer for heavier loads): edge 1 moves Q up, edge 2 down, edge 3 is a cycle with Q held, and D
-# toggles while CLK is low after it (the master is transparent). D sets up 0.2 F before the edges,
-# or the cell's lead: the dual-stack flop's VVDD takes some ns to recover from D's edge, and Q,
-# which hangs on VVDD, would start its fall from the dip
+# toggles while CLK is low after it (the master is transparent). D sets up 0.45 F before the edges,
+# so that the cell has settled from D's edge: the dual-stack flop's VVDD takes some ns to recover
+# from it, and Q, which hangs on VVDD, would otherwise start its fall from the dip
 proc char::flop_frame {cell load} {
     set description [cell $cell]
     set slow [expr {[dict exists $description slow] ? [dict get $description slow] : 1}]
@@ -256,7 +256,6 @@ proc char::flop_timing {cell corner netlist} {
         lappend lines "[source_name $pin] [string tolower $pin] 0 [level [dict get $held $pin] $vdd]"
     }
     set ramp_d [expr {[ramp [template::get slew_1]] * 1e-9}]
-    set lead [expr {[dict exists $description lead] ? [dict get $description lead] : 0.2}]
     lappend lines "[source_name D] d 0 0" "[source_name CLK] clk 0 0" "cload q 0 1f"
     set control {".control" "set num_threads=1"}
     set keys {}
@@ -274,7 +273,7 @@ proc char::flop_timing {cell corner netlist} {
             foreach k {0 1 2 3 4} {
                 set edge($k) [expr {0.2 * $frame + $k * $frame}]
             }
-            set d_edges [list [expr {$edge(1) - $lead * $frame}] 1 [expr {$edge(2) - $lead * $frame}] 0 \
+            set d_edges [list [expr {$edge(1) - 0.45 * $frame}] 1 [expr {$edge(2) - 0.45 * $frame}] 0 \
                 [expr {$edge(3) + 0.75 * $frame}] 1 [expr {$edge(3) + 0.9 * $frame}] 0]
             set pwl {0 0}
             foreach {time value} $d_edges {

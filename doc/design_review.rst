@@ -231,7 +231,7 @@ flop was built, rows E to K while the cells were characterised.
        234 ps.
      - Wrong result, in one corner of the CLK to Q fall tables; the dip is a property of the release 1
        sizing.
-     - The flop timing sets D up 0.45 of the frame before the edge for dff_ds_1, so VVDD recovers as in
+     - The flop timing sets D up 0.45 of the frame before the edge for every flop, so VVDD recovers as in
        a cell whose D is stable. The dip itself goes with the P5 and N5 sizing of release 2.
      - Signoff's arcs check of mistack_dff_ds_1 at ss_100C_1v60.
      - Yes for the table; the dip stays open with the CLK-to-Q ratio row.

@@ -7,43 +7,12 @@ namespace import tcltest::*
 
 set fig_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $fig_root tech template.tcl]
+source [file join $fig_root tests liberty.tcl]
 set fig_count 0
 
-proc fig_read {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# the body of one cell of a Liberty file
-proc fig_cell {path cell} {
-    set text [fig_read $path]
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        error "$path: no cell $cell"
-    }
-    set end [string first "\n    cell (" $text [expr {$start + 1}]]
-    return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
-}
-
-# a number attribute of a cell, or of one of its pins
+# a number attribute of a pin of a cell
 proc fig_attribute {path cell pin name} {
-    set body [fig_cell $path $cell]
-    if {$pin ne ""} {
-        set start [string first "pin ($pin)" $body]
-        if {$start < 0} {
-            error "$path: $cell has no pin $pin"
-        }
-        set body [string range $body $start end]
-    }
-    if {![regexp "\\m$name : (\[-0-9.eE+\]+) ;" $body -> value]} {
-        error "$path: $cell $pin has no $name"
-    }
-    return $value
+    libread::attribute [libread::pin $path $cell $pin] $name
 }
 
 set fig_lib [file join $fig_root build char lib mistack_tt_025C_1v80.lib]
@@ -94,7 +63,7 @@ proc fig_pulse {kind width value} {
     catch {exec sh -c "cd '$folder' && ngspice -b pulse.sp > pulse.log 2>&1"}
     set tcq ""
     set qend ""
-    foreach line [split [fig_read [file join $folder pulse.log]] \n] {
+    foreach line [split [libread::text [file join $folder pulse.log]] \n] {
         regexp {^result tcq (\S+)$} $line -> tcq
         regexp {^result qend (\S+)$} $line -> qend
     }
@@ -132,8 +101,8 @@ test char-width-2 {dff_1 at tt works at the Liberty's minimum low pulse and not 
     list [fig_works low $width] [fig_works low [expr {$width / 2}]]
 } -result {1 0}
 
-# --- SLEEP and SLEEPB capacitance of mistack_dff_ds_1 at tt, by hand from the extracted netlist:
-# the wiring capacitance on the pin plus the charge of the gates it drives over a swing, which lies
+# --- SLEEP and SLEEPB capacitance of mistack_dff_ds_1 at tt, against a hand-calculation formula
+# evaluated on the extracted netlist: the wiring capacitance on the pin plus the charge of the gates it drives over a swing, which lies
 # between 0.4 Cox W L (inversion over the part of the swing past threshold) and Cox W L plus the
 # overlap of both gate edges. Cox is 8.3 fF/um2 (4.15 nm of oxide), the overlap 0.3 fF/um a side.
 
@@ -141,7 +110,7 @@ proc fig_hand {netlist pin} {
     set wiring 0.0
     set area 0.0
     set width 0.0
-    foreach line [split [fig_read $netlist] \n] {
+    foreach line [split [libread::text $netlist] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string match C* [lindex $words 0]] && [llength $words] == 4 && $pin in [lrange $words 1 2]} {
             set wiring [expr {$wiring + [lindex $words 3] * 1e15}]
@@ -162,7 +131,7 @@ proc fig_hand {netlist pin} {
 }
 
 foreach pin {SLEEP SLEEPB} n {1 2} {
-    test char-cap-$n "the $pin capacitance of dff_ds_1 at tt lies within the hand bounds" -body {
+    test char-cap-$n "the $pin capacitance of dff_ds_1 at tt lies within the hand-calculation bounds" -body {
         lassign [fig_hand [file join $fig_root build extracted mistack_dff_ds_1.spice] $pin] low high
         set liberty [expr {[fig_attribute $fig_lib mistack_dff_ds_1 $pin capacitance] * 1e3}]
         expr {$liberty >= $low && $liberty <= $high ? "within" : "[format %.3f $liberty] fF outside [format %.3f $low] to [format %.3f $high]"}

@@ -8,6 +8,7 @@ namespace import tcltest::*
 set leak_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $leak_root char lib.tcl]
 source [file join $leak_root bench sleepleak.tcl]
+source [file join $leak_root tests liberty.tcl]
 set leak_count 0
 
 proc leak_scratch {} {
@@ -18,51 +19,6 @@ proc leak_scratch {} {
     return $folder
 }
 
-proc leak_read {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# the leakage_power rows of one cell of a Liberty file, as a dict of the when string without spaces
-# to the value in the file's unit; fails when the cell or its rows are not there
-proc leak_rows {path cell} {
-    set text [leak_read $path]
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
-        set start [string first "cell ($cell)" $text]
-    }
-    if {$start < 0} {
-        error "$path: no cell $cell"
-    }
-    set end [string first "\n    cell (" $text [expr {$start + 1}]]
-    set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
-    set rows {}
-    foreach {- first second} [regexp -all -inline {leakage_power \(\) \{\s*([^\}]*?)\s*;\s*([^\}]*?)\s*;\s*\}} $body] {
-        set when ""
-        set value ""
-        foreach field [list $first $second] {
-            if {[regexp {^when\s*:\s*"([^"]*)"$} $field -> w]} {
-                set when [string map {" " ""} $w]
-            } elseif {[regexp {^value\s*:\s*(\S+)$} $field -> v]} {
-                set value $v
-            }
-        }
-        if {$when eq "" || ![string is double -strict $value]} {
-            error "$path: cannot read a leakage_power row of $cell: $first; $second"
-        }
-        dict set rows $when $value
-    }
-    if {![dict size $rows]} {
-        error "$path: no leakage_power rows in $cell"
-    }
-    return $rows
-}
-
 # the greatest ratio, either way up, between two powers
 proc leak_factor {a b} {
     expr {max($a / $b, $b / $a)}
@@ -71,7 +27,7 @@ proc leak_factor {a b} {
 test char-leak-1 {the sleep rows of dff_ds_1 at tt are within 1.35 of the sleepleak bench} -body {
     global leak_root
     set folder [leak_scratch]
-    set deck [split [leak_read [file join $leak_root bench sleepleak.sp]] \n]
+    set deck [split [libread::text [file join $leak_root bench sleepleak.sp]] \n]
     set lines [list "* sleepleak bench with its models and netlists, for tests/char_leakage.test" \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
         ".include [file join $leak_root build extracted mistack_dff_ds_1.spice]" \
@@ -82,7 +38,7 @@ test char-leak-1 {the sleep rows of dff_ds_1 at tt are within 1.35 of the sleepl
     close $channel
     exec sh -c "cd '$folder' && ngspice -b sleepleak.sp > sleepleak.log 2>&1"
     set figures [sleepleak::figures [bench::read_raw [file join $folder raw.txt]]]
-    set rows [leak_rows [file join $leak_root build char lib mistack_tt_025C_1v80.lib] mistack_dff_ds_1]
+    set rows [libread::leakage [file join $leak_root build char lib mistack_tt_025C_1v80.lib] mistack_dff_ds_1]
     set report {}
     foreach q {0 1} {
         foreach d {0 1} {
@@ -111,7 +67,7 @@ proc leak_kit {gmin} {
     } finally {
         dict set template::table gmin $saved
     }
-    set kit [leak_rows [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+    set kit [libread::leakage [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
         sky130_fd_sc_hd__tt_025C_1v80.lib] $cell]
     set factors {}
     set ours 0.0
@@ -146,8 +102,12 @@ test char-leak-5 {the leakage deck on the kit's dfxtp_1 at gmin 1e-15: each stat
     expr {$worst <= 2.0 ? "within" : "outside: $worst"}
 } -result within
 
-test char-leak-4 {a Liberty cell with no leakage rows fails} -body {
-    leak_rows [file join $::leak_root tests cases char ok.txt] mistack_dff_1
+test char-leak-4 {a file without the cell fails} -body {
+    libread::leakage [file join $::leak_root tests cases char ok.txt] mistack_dff_1
 } -returnCodes error -match glob -result {*no cell mistack_dff_1}
+
+test char-leak-6 {a Liberty cell with no leakage rows fails} -body {
+    libread::leakage [file join $::leak_root views lib mistack_tt_025C_1v80.lib] mistack_tap_1
+} -returnCodes error -match glob -result {*no leakage_power rows in mistack_tap_1}
 
 cleanupTests

@@ -7,76 +7,28 @@ namespace import tcltest::*
 
 set spec_root [file normalize [file join [file dirname [info script]] ..]]
 set spec_lib [file join $spec_root views lib mistack_tt_025C_1v80.lib]
-
-proc spec_read {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# the text between "TAG (NAME) {" and the next one at the same indent, or the end
-proc spec_block {text indent tag name} {
-    set start [string first "\n$indent$tag ($name) \{" $text]
-    if {$start < 0} {
-        error "no $tag $name"
-    }
-    set end [string first "\n$indent$tag (" $text [expr {$start + 1}]]
-    return [string range $text $start [expr {$end < 0 ? "end" : $end}]]
-}
-
-# the first entry of a table group in a block of Liberty text
-proc spec_first {block group} {
-    set pattern [string cat $group { \([^)]*\) \{\s*values \(\s*\\?\s*"([-0-9.eE+]+)}]
-    if {![regexp $pattern $block -> value]} {
-        error "no $group table"
-    }
-    return $value
-}
-
-# the timing group of pin related to related, of the type given (or any when type is empty)
-proc spec_timing {lib cell pin related {type ""}} {
-    set cell_text [spec_block [spec_read $lib] "    " cell $cell]
-    set pin_text [spec_block $cell_text "        " pin $pin]
-    foreach chunk [lrange [split [string map [list "timing () \{" \x01] $pin_text] \x01] 1 end] {
-        if {![string match "*related_pin : \"$related\" ;*" $chunk]} continue
-        if {$type ne "" && ![string match "*timing_type : $type ;*" $chunk]} continue
-        return $chunk
-    }
-    error "$cell: no timing of $pin from $related $type"
-}
-
-proc spec_attribute {lib cell pin name} {
-    set pin_text [spec_block [spec_block [spec_read $lib] "    " cell $cell] "        " pin $pin]
-    if {![regexp "$name : (\[-0-9.eE+\]+) ;" $pin_text -> value]} {
-        error "$cell: no $name on $pin"
-    }
-    return $value
-}
+source [file join $spec_root tests liberty.tcl]
 
 # every specify line of a view, each with the Liberty value it should be; returns the mismatches
 proc spec_check {lib view} {
     set cell [file rootname [file tail $view]]
     set wrong {}
-    foreach line [split [spec_read $view] \n] {
+    foreach line [split [libread::text $view] \n] {
         set line [string trim $line]
         set pairs {}
         if {[regexp {^\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);$} $line -> from to rise fall]} {
-            set chunk [spec_timing $lib $cell $to $from]
-            lappend pairs $rise [spec_first $chunk cell_rise] $fall [spec_first $chunk cell_fall]
+            set chunk [libread::timing $lib $cell $to $from]
+            lappend pairs $rise [libread::first $chunk cell_rise] $fall [libread::first $chunk cell_fall]
         } elseif {[regexp {^\(posedge (\w+) => \((\w+) \+: \w+\)\) = \(([^,]+), ([^)]+)\);$} $line -> from to rise fall]} {
-            set chunk [spec_timing $lib $cell $to $from rising_edge]
-            lappend pairs $rise [spec_first $chunk cell_rise] $fall [spec_first $chunk cell_fall]
+            set chunk [libread::timing $lib $cell $to $from rising_edge]
+            lappend pairs $rise [libread::first $chunk cell_rise] $fall [libread::first $chunk cell_fall]
         } elseif {[regexp {^\$(setup)\((\w+), posedge (\w+), ([^)]+)\);$} $line -> kind data clock value]
                 || [regexp {^\$(hold)\(posedge (\w+), (\w+), ([^)]+)\);$} $line -> kind clock data value]} {
-            set chunk [spec_timing $lib $cell $data $clock ${kind}_rising]
-            lappend pairs $value [expr {max([spec_first $chunk rise_constraint], [spec_first $chunk fall_constraint])}]
+            set chunk [libread::timing $lib $cell $data $clock ${kind}_rising]
+            lappend pairs $value [expr {max([libread::first $chunk rise_constraint], [libread::first $chunk fall_constraint])}]
         } elseif {[regexp {^\$width\((posedge|negedge) (\w+), ([^)]+)\);$} $line -> edge clock value]} {
             set name [expr {$edge eq "posedge" ? "min_pulse_width_high" : "min_pulse_width_low"}]
-            lappend pairs $value [spec_attribute $lib $cell $clock $name]
+            lappend pairs $value [libread::attribute [libread::pin $lib $cell $clock] $name]
         } elseif {[regexp {^\(|^\$} $line]} {
             error "$view: cannot read '$line'"
         } else {
@@ -103,7 +55,7 @@ test specify-1 {every specify value of the committed views is its Liberty entry 
 
 test specify-2 {a delay that is not the first entry is reported} -body {
     set view [file join [temporaryDirectory] mistack_inv_1.v]
-    set text [spec_read [file join $spec_root views verilog mistack_inv_1.v]]
+    set text [libread::text [file join $spec_root views verilog mistack_inv_1.v]]
     regexp {\(A => Y\) = \(([^,]+),} $text -> rise
     set channel [open $view w]
     puts $channel [string map [list "(A => Y) = ($rise," "(A => Y) = ([expr {$rise * 2}],"] $text]
@@ -113,9 +65,9 @@ test specify-2 {a delay that is not the first entry is reported} -body {
 
 test specify-3 {a hold that is the smaller of rise and fall is reported} -body {
     set view [file join [temporaryDirectory] mistack_dff_1.v]
-    set chunk [spec_timing $spec_lib mistack_dff_1 D CLK hold_rising]
-    set smaller [expr {min([spec_first $chunk rise_constraint], [spec_first $chunk fall_constraint])}]
-    set text [spec_read [file join $spec_root views verilog mistack_dff_1.v]]
+    set chunk [libread::timing $spec_lib mistack_dff_1 D CLK hold_rising]
+    set smaller [expr {min([libread::first $chunk rise_constraint], [libread::first $chunk fall_constraint])}]
+    set text [libread::text [file join $spec_root views verilog mistack_dff_1.v]]
     regsub {\$hold\(posedge CLK, D, [^)]+\);} $text "\$hold(posedge CLK, D, $smaller);" text
     set channel [open $view w]
     puts $channel $text

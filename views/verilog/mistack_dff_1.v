@@ -16,7 +16,7 @@ module mistack_dff_1 (
         Q <= D;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.273397, 0.229365);
+        (posedge CLK => (Q +: D)) = (0.273527, 0.229765);
         $setup(D, posedge CLK, 0.113302);
         $hold(posedge CLK, D, 0.00543866);
         $width(posedge CLK, 0.16);

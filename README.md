@@ -50,7 +50,7 @@ Signoff's liberty, logic and arcs checks judge the tables. What they do not simu
 the project's tests: the sleep rows of the dual-stack flop against the sleepleak bench
 (`tests/char_leakage.test`), the leakage deck on the kit's sky130_fd_sc_hd__dfxtp_1 against the
 kit's Liberty, the minimum pulse widths of mistack_dff_1 by a deck of their own, and the SLEEP and
-SLEEPB capacitance against a hand bound from the extracted netlist (`tests/char_figures.test`), and
+SLEEPB capacitance against a hand-calculation bound evaluated on the extracted netlist (`tests/char_figures.test`), and
 which Liberty entry each specify value of the Verilog views is (`tests/specify.test`): a delay is
 the tt entry at the smallest slew and load, a setup or hold the greater of its rise and fall
 entries there, a width the minimum pulse width.
