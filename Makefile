@@ -43,7 +43,7 @@ build/extracted/.done: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.m
 	signoff extract $(CONFIG) $(CELLS)
 	touch $@
 
-# the kit's flop, for the leakage deck's check against the kit's Liberty (tests/char.test)
+# the kit's flop, for the leakage deck's check against the kit's Liberty (tests/char_leakage.test)
 build/extracted/sky130_fd_sc_hd__dfxtp_1.spice: build/extracted/.done
 	signoff extract $(CONFIG) sky130_fd_sc_hd__dfxtp_1
 

@@ -23,7 +23,7 @@ proc liberty::table {results prefix quantity scale} {
     return $rows
 }
 
-proc liberty::values {indent template rows} {
+proc liberty::values {indent rows} {
     set pad [string repeat " " $indent]
     set text "$pad    values ( \\\n"
     set last [expr {[llength $rows] - 1}]
@@ -39,7 +39,7 @@ proc liberty::values {indent template rows} {
 
 proc liberty::group {indent name template rows} {
     set pad [string repeat " " $indent]
-    return "$pad$name ($template) \{\n[values $indent $template $rows]$pad\}\n"
+    return "$pad$name ($template) \{\n[values $indent $rows]$pad\}\n"
 }
 
 proc liberty::head {name corner} {
