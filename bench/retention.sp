@@ -231,33 +231,49 @@ foreach stored $values
         echo raw toggle_q_max_{$case} $&togglemax >> retention.raw
       end
 
-      * Q at the wake time, on the retention flop, and whether Q comes within a tenth of vdd of
-      * its rail after wake, and when. The delay is measured only where Q gets there, since a
-      * failed measure that the echo reads voids the run.
+      * Q at the wake time, on the retention flop, and the wake delay, after which Q stays within
+      * a tenth of vdd of its rail. Q can sit inside that band through sleep, so a Q that never
+      * leaves it once SLEEP has fallen has a delay of 0, and any other runs to the last crossing
+      * into the band. A Q outside the band at the end of the run has no delay. The crossing is
+      * measured only where it exists, since a failed measure that the echo reads voids the run.
       if $toggled = 0
         meas tran qwake find v(q) when v(look)=0.5 rise=1 > /dev/null
         echo raw q_wake_{$case} $&qwake >> retention.raw
         if lag = 0
           let target = supply*(0.1+0.8*$stored)
+          let qend = v(q)[length(v(q))-1]
           let reached = 0
+          let left = 1
           if $stored = 1
             meas tran qnear max v(q) from=tfall to=tstop > /dev/null
-            if qnear >= target
+            meas tran qfar min v(q) from=tfall to=tstop > /dev/null
+            if qend >= target
               let reached = 1
+            end
+            if qfar >= target
+              let left = 0
             end
           else
             meas tran qnear min v(q) from=tfall to=tstop > /dev/null
-            if qnear <= target
+            meas tran qfar max v(q) from=tfall to=tstop > /dev/null
+            if qend <= target
               let reached = 1
+            end
+            if qfar <= target
+              let left = 0
             end
           end
           echo raw q_near_{$case} $&qnear >> retention.raw
           echo raw reached_{$case} $&reached >> retention.raw
           if reached = 1
-            if $stored = 1
-              meas tran wake trig v(sleep) val=half fall=1 targ v(q) val=target rise=1 td=twake > /dev/null
-            else
-              meas tran wake trig v(sleep) val=half fall=1 targ v(q) val=target fall=1 td=twake > /dev/null
+            let wake = 0
+            if left = 1
+              if $stored = 1
+                meas tran entry trig v(sleep) val=half fall=1 targ v(q) val=target rise=last > /dev/null
+              else
+                meas tran entry trig v(sleep) val=half fall=1 targ v(q) val=target fall=last > /dev/null
+              end
+              let wake = entry
             end
             echo raw wake_{$case} $&wake >> retention.raw
           end

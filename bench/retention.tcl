@@ -73,20 +73,24 @@ proc retention::flag {raw name} {
     expr {$flag == 1}
 }
 
-# 1 where Q came within a tenth of vdd of its rail after wake, by the deck's own comparison
+# 1 where Q ends the run within a tenth of vdd of its rail, by the deck's own comparison
 proc retention::reached {raw} {
     variable aligned
     lmap name [names reached {0 1} $aligned] {flag $raw $name}
 }
 
-# an aligned case whose Q never got there has no delay, so the figure is then empty
+# an aligned case whose Q did not stay at its rail has no delay, so the figure is then empty
 proc retention::wake_ns {raw} {
     variable aligned
     set delays {}
     set known 1
     foreach name [names wake {0 1} $aligned] flag [reached $raw] {
         if {$flag} {
-            lappend delays [expr {[lindex [bench::values $raw [list $name]] 0] * 1e9}]
+            set delay [lindex [bench::values $raw [list $name]] 0]
+            if {$delay < 0} {
+                error "raw record $name is $delay, before SLEEP fell"
+            }
+            lappend delays [expr {$delay * 1e9}]
         } elseif {[dict exists $raw $name]} {
             error "raw record $name is written, yet its case did not reach the rail"
         } else {
@@ -107,9 +111,14 @@ proc retention::wake_misses {raw} {
             near [bench::values $raw [names q_near {0 1} $aligned]] \
             supply [bench::values $raw [names vdd {0 1} $aligned]] {
         regexp {_s([01])_} $name -> value
-        if {!$flag} {
+        set target [expr {$supply * (0.1 + 0.8 * $value)}]
+        if {$flag} continue
+        if {$value ? $near < $target : $near > $target} {
             lappend lines [format "no wake delay for %s: after wake Q came no nearer its rail than %.4g V, against %.4g V" \
-                $name $near [expr {$supply * (0.1 + 0.8 * $value)}]]
+                $name $near $target]
+        } else {
+            lappend lines [format "no wake delay for %s: after wake Q reached %.4g V, past %.4g V, and left the band again by the end of the run" \
+                $name $near $target]
         }
     }
     return $lines

@@ -24,6 +24,12 @@ namespace eval char {
         mistack_dff_ds_1  {kind flop inputs {CLK D SLEEP SLEEPB} outputs {Q IQ} held {SLEEP 0 SLEEPB 1} slow 5
                            settle 6e-9}
     }
+    # sleep of a retention flop's leakage states, and the transient's largest step; the virtual
+    # rails still drift after 6 s at tt, and a 100 ms step flipped a latch where 10 ms does not
+    variable leakage_sleep 20.0
+    # sleep of a wake recovery sample before its wake
+    variable recovery_sleep 1e-3
+    variable leakage_step 10e-3
     variable corners {
         tt_025C_1v80 {process tt vdd 1.8 temp 25}
         ss_100C_1v60 {process ss vdd 1.6 temp 100}
@@ -410,7 +416,7 @@ proc char::searches {} {
 proc char::sweep_offsets {kind} {
     switch -- $kind {
         setup {return {3.0e-9 1.5e-9 1.0e-9 0.6e-9 0.3e-9 0.1e-9 -0.1e-9 -0.4e-9 -0.8e-9}}
-        hold  {return {3.0e-9 1.0e-9 0.5e-9 0.25e-9 0.1e-9 0.0 -0.1e-9 -0.3e-9 -0.6e-9}}
+        hold  {return {3.0e-9 1.0e-9 0.5e-9 0.25e-9 0.1e-9 0.0 -0.1e-9 -0.3e-9 -0.6e-9 -1.0e-9 -1.5e-9}}
         high - low {return {3.0e-9 2.0e-9 1.2e-9 0.8e-9 0.5e-9 0.3e-9 0.2e-9 0.12e-9 0.06e-9}}
         recovery {
             set floor [template::get recovery_floor]
@@ -446,6 +452,7 @@ proc char::recovery_nodes {cell value} {
     foreach flop {first second} stored [list $value [expr {!$value}]] {
         set data [expr {!$stored}]
         foreach {node bit} [list q $stored s $stored sb [expr {!$stored}] m $data mb [expr {!$data}]] {
+            if {$node in {m mb}} continue
             if {$node in $storage} {
                 lappend nodes $flop [expr {[dict exists $names $node] ? [dict get $names $node] : $node}] $bit
             }
@@ -454,15 +461,20 @@ proc char::recovery_nodes {cell value} {
     return $nodes
 }
 
-# levels of a sleeping flop's nodes, as the leakage states set them: the stored nodes swing
-# between the virtual rails
+# levels of a sleeping flop's nodes, as the leakage states set them: the stored nodes follow the
+# virtual rails, which stay near the real ones (VGNDV lifts to about 0.45 V at tt, 0.02 V at ss)
 proc char::sleep_level {bit vdd} {
-    return [expr {$bit ? $vdd - 0.4 : 0.6}]
+    return [expr {$bit ? $vdd : 0.2}]
 }
 
-# node sets of a sleeping flop's virtual rails, near the keepers' levels
-proc char::rail_nodesets {instance vdd} {
-    return [list "v($instance.vvdd)=[expr {$vdd - 0.45}]" "v($instance.vgndv)=0.7"]
+# node sets of a retention flop's virtual rails: awake they sit at the real rails; asleep the
+# retained pair stays near them and the master's pair collapses towards the middle
+proc char::rail_nodesets {instance vdd {mode sleep}} {
+    if {$mode eq "active"} {
+        return [list "v($instance.vvdd)=$vdd" "v($instance.vgndv)=0" "v($instance.vvddx)=$vdd" "v($instance.vgndx)=0"]
+    }
+    return [list "v($instance.vvdd)=$vdd" "v($instance.vgndv)=0.2" "v($instance.vvddx)=[expr {$vdd / 2.0}]" \
+        "v($instance.vgndx)=[expr {$vdd / 4.0}]"]
 }
 
 # net of a chain's node: Q is a net of the chain, the rest lie inside its flops
@@ -502,7 +514,9 @@ proc char::model_section {process} {
 }
 
 # the chains of the cases given, each with its own sources, in a deck of their own; every chain
-# starts asleep with CLK low and the first flop's D at the opposite of its stored value
+# starts awake with CLK low and the first flop's D at the opposite of its stored value, and each
+# sample puts it to sleep for recovery_sleep before the wake, because an operating point of a
+# sleeping chain does not converge from node sets
 proc char::recovery_circuit {cell corner netlist cases} {
     set vdd [dict get [corner $corner] vdd]
     set lines [lrange [head $cell $corner "$cell $corner wake recovery" $netlist] 0 8]
@@ -512,7 +526,7 @@ proc char::recovery_circuit {cell corner netlist cases} {
     foreach search $cases {
         lassign $search name kind value
         set tag [string map {. _} $name]
-        lappend lines "v_${tag}_sleep ${tag}_sleep 0 $vdd" "v_${tag}_sleepb ${tag}_sleepb 0 0" \
+        lappend lines "v_${tag}_sleep ${tag}_sleep 0 0" "v_${tag}_sleepb ${tag}_sleepb 0 $vdd" \
             "v_${tag}_clk ${tag}_clk 0 0" "v_${tag}_d ${tag}_d 0 [level [expr {!$value}] $vdd]"
         foreach flop {first second} data [list ${tag}_d ${tag}_q1] out [list ${tag}_q1 ${tag}_q2] {
             set nets {}
@@ -526,11 +540,11 @@ proc char::recovery_circuit {cell corner netlist cases} {
                 }
             }
             lappend lines "x${tag}_$flop $nets $cell"
-            lappend nodesets {*}[rail_nodesets x${tag}_$flop $vdd]
+            lappend nodesets {*}[rail_nodesets x${tag}_$flop $vdd active]
         }
         lappend lines "c_${tag}_q2 ${tag}_q2 0 [expr {[template::get load_1] * 1e-15}]"
         foreach {flop node bit} [recovery_nodes $cell $value] {
-            lappend nodesets "v([recovery_net $tag $flop $node])=[sleep_level $bit $vdd]"
+            lappend nodesets "v([recovery_net $tag $flop $node])=[level $bit $vdd]"
         }
     }
     lappend lines ".nodeset [join $nodesets { }]" ".end"
@@ -541,18 +555,20 @@ proc char::recovery_circuit {cell corner netlist cases} {
 # (late), and CLK's 50% point comes offset after the later of their 50% points; CLK stays high for
 # recovery_high and Q is read as CLK starts to fall. All ramps are those of slew_1
 proc char::recovery_sample {order offset vdd} {
+    variable recovery_sleep
     set ramp [expr {[ramp [template::get slew_1]] * 1e-9}]
     set lag [expr {$order eq "late" ? [template::get recovery_lag] * 1e-9 : 0.0}]
     set high [expr {[template::get recovery_high] * 1e-9}]
-    set start [expr {0.1e-9 + max(0.0, -$offset)}]
+    set enter 1e-9
+    set start [expr {$enter + $recovery_sleep + max(0.0, -$offset)}]
     set rise [expr {$start + $lag}]
     set edge [expr {$rise + $ramp / 2.0 + $offset}]
     set fall [expr {$edge + $high - $ramp / 2.0}]
     return [dict create \
-        sleep [list 0 $vdd $start $vdd [expr {$start + $ramp}] 0] \
-        sleepb [list 0 0 $rise 0 [expr {$rise + $ramp}] $vdd] \
+        sleep [list 0 0 $enter 0 [expr {$enter + $ramp}] $vdd $start $vdd [expr {$start + $ramp}] 0] \
+        sleepb [list 0 $vdd $enter $vdd [expr {$enter + $ramp}] 0 $rise 0 [expr {$rise + $ramp}] $vdd] \
         clk [list 0 0 [expr {$edge - $ramp / 2.0}] 0 [expr {$edge + $ramp / 2.0}] $vdd $fall $vdd [expr {$fall + $ramp}] 0] \
-        check $fall]
+        asleep [expr {$start - 1e-9}] check $fall]
 }
 
 # control lines of the wake samples: one transient for each offset index, every case at its own
@@ -584,13 +600,14 @@ proc char::recovery_control {cell vdd plan} {
                 lappend keys $name.$k.$out
             }
             foreach {flop node bit} [recovery_nodes $cell $value] {
-                lappend measures "meas tran h_${tag}_${k}_${flop}_$node find v([recovery_net $tag $flop $node]) at=0" \
+                lappend measures "meas tran h_${tag}_${k}_${flop}_$node find v([recovery_net $tag $flop $node]) at=[dict get $s asleep]" \
                     "echo \"result $name.$k.$flop.$node \$&h_${tag}_${k}_${flop}_$node\""
                 lappend keys $name.$k.$flop.$node
             }
         }
-        # steps of up to 100 ps kept Q at the check within 20 uV of 20 ps steps at tt, in half the time
-        lappend control "tran 5e-12 [expr {$stop + 20e-12}] 0 100e-12" {*}$measures
+        # the breakpoints of the edges set the step around the wake and the capture; through the
+        # sleep it may grow to 1 us
+        lappend control "tran 5e-12 [expr {$stop + 20e-12}] 0 1e-6" {*}$measures
     }
     return [list $control $keys $count]
 }
@@ -622,14 +639,20 @@ proc char::sample {kind value offset t0 clock data vdd} {
 
     # D, switching at its 50% point relative to CLK's 50% point of edge B
     set mid_b [expr {$b + $rc / 2.0}]
+    # a hold sample moves D to its target 1 ns after edge A, far past any hold of edge A, so that a
+    # slow D still reaches it before it turns back at the most negative offset of the sweep
     switch -- $kind {
         setup {set change [expr {$mid_b - $offset - $rd / 2.0}]}
-        hold - high {set change [expr {$a + $high + $rc}]}
+        hold {set change [expr {$a + $rc + 1e-9}]}
+        high {set change [expr {$a + $high + $rc}]}
         low {set change [expr {$a + $rc + $high / 2.0}]}
     }
     set d [list [expr {$t0 + $rd}] $start $change $start [expr {$change + $rd}] $target]
     if {$kind eq "hold"} {
         set back [expr {$mid_b + $offset - $rd / 2.0}]
+        if {$back < $change + $rd} {
+            error "char: a hold sample at [format %.3g $offset] s turns D back before it reaches its target"
+        }
         lappend d $back $target [expr {$back + $rd}] $start
     }
     set check [expr {$kind eq "high" ? $t0 + 2 * $period - 0.3e-9 : $b + $high - 0.2e-9}]
@@ -769,7 +792,8 @@ proc char::recovery_works {margin} {
     return [expr {$margin <= [template::get recovery_tolerance]}]
 }
 
-# every stored node of a wake sample must start on its own side of the middle of the sleeping swing
+# every stored node of a wake sample must sit on its own side of the middle of the sleeping swing,
+# read just before the wake
 proc char::recovery_held {cell corner results name k value vdd} {
     set middle [expr {([sleep_level 1 $vdd] + [sleep_level 0 $vdd]) / 2.0}]
     foreach {flop node bit} [recovery_nodes $cell $value] {
@@ -779,7 +803,7 @@ proc char::recovery_held {cell corner results name k value vdd} {
         }
         set level [dict get $results $key]
         if {($bit && $level <= $middle) || (!$bit && $level >= $middle)} {
-            error "char: $cell $corner: $name sample $k started asleep with the $flop flop's $node at [format %.3f $level] V, off its stored value"
+            error "char: $cell $corner: $name sample $k slept with the $flop flop's $node at [format %.3f $level] V, off its stored value"
         }
     }
 }
@@ -955,7 +979,9 @@ proc char::states {cell} {
                             # the closed latch holds Q; the open one follows its input
                             set master [expr {$clock ? $q : $d}]
                             set nodes {}
+                            # asleep the master collapses, so only the slave and Q are checked
                             foreach {node bit} [list q $q s $q sb [expr {!$q}] m $master mb [expr {!$master}]] {
+                                if {$mode eq "sleep" && $node in {m mb}} continue
                                 if {$node in $storage} {
                                     lappend nodes [expr {[dict exists $names $node] ? [dict get $names $node] : $node}] $bit
                                 }
@@ -970,18 +996,34 @@ proc char::states {cell} {
     return $states
 }
 
-# every state of a cell in one circuit, each copy with its own sources, solved by one operating point
+# every state of a cell in one circuit, each copy with its own sources, solved by one operating
+# point. A retention flop's sleeping states do not converge from node sets (ngspice falls back to
+# gmin stepping and lands on a metastable point), so for a cell with held pins every copy starts
+# awake at an operating point, the sleeping ones go to sleep after 10 ns, and the powers are read at
+# the end of a transient long enough for the virtual rails to settle
 proc char::leakage {cell corner netlist folder} {
+    variable leakage_sleep
+    variable leakage_step
     set conditions [corner $corner]
     set vdd [dict get $conditions vdd]
     set lines [lrange [head $cell $corner "$cell $corner leakage" $netlist] 0 4]
     set ports [ports $cell $netlist]
-    set control {".control" "set num_threads=1" "op"}
+    set description [cell $cell]
+    set settled [expr {[dict exists $description held] && [dict size [dict get $description held]] > 0}]
+    if {$settled} {
+        set control [list ".control" "set num_threads=1" "option method=gear" \
+            "tran 1n [expr {$leakage_sleep + 10e-9}] 0 $leakage_step" "let last = length(time) - 1"]
+        set at {[last]}
+    } else {
+        set control {".control" "set num_threads=1" "op"}
+        set at ""
+    }
     set keys {}
     set nodesets {}
     foreach state [states $cell] {
         lassign $state name when levels nodes checks
         set tag [string map {. _} $name]
+        set asleep [string match sleep* $name]
         set nets {}
         set sources {}
         foreach port $ports {
@@ -992,38 +1034,42 @@ proc char::leakage {cell corner netlist folder} {
                 VGND - VNB {set value 0}
                 default {set value [expr {[dict exists $levels $port] ? [level [dict get $levels $port] $vdd] : ""}]}
             }
-            if {$value ne ""} {
+            if {$value eq ""} continue
+            if {$asleep && $settled && [dict exists [dict get [cell $cell] held] $port]} {
+                set awake [level [dict get [cell $cell] held $port] $vdd]
+                lappend lines "v_$net $net 0 pwl(0 $awake 10n $awake 10.1n $value)"
+            } else {
                 lappend lines "v_$net $net 0 $value"
-                lappend sources v_$net $value
             }
+            lappend sources v_$net $value
         }
         lappend lines "x$tag $nets $cell"
         set power {}
         foreach {source value} $sources {
-            lappend power "-$value*i($source)"
+            lappend power "-$value*i($source)$at"
         }
         lappend control "let p = [join $power +]" "echo \"result $name.power \$&p\""
         lappend keys $name.power
         foreach {node bit} $nodes {
             set path [expr {$node eq "q" ? "${tag}_q" : "x$tag.$node"}]
             set level [level $bit $vdd]
-            if {[string match sleep* $name]} {
-                # asleep the storage nodes swing between the virtual rails
+            if {$asleep && !$settled} {
+                # asleep the storage nodes follow the virtual rails
                 set level [sleep_level $bit $vdd]
             }
             lappend nodesets "v($path)=$level"
-            lappend control "echo \"result $name.$node \$&v($path)\""
+            lappend control "let value = v($path)$at" "echo \"result $name.$node \$&value\""
             lappend keys $name.$node
         }
-        if {[string match sleep* $name]} {
-            lappend nodesets {*}[rail_nodesets x$tag $vdd]
+        if {$settled} {
+            lappend nodesets {*}[rail_nodesets x$tag $vdd active]
         }
     }
     if {[llength $nodesets]} {
         lappend lines ".nodeset [join $nodesets { }]"
     }
     lappend control "quit" ".endc" ".end"
-    set results [session $folder $cell.$corner.leakage [concat $lines $control] $keys 0]
+    set results [session $folder $cell.$corner.leakage [concat $lines $control] $keys [expr {$settled ? 1 : 0}]]
 
     # every stored node must sit on its own side of the middle of its swing
     set leakage {}
@@ -1031,7 +1077,7 @@ proc char::leakage {cell corner netlist folder} {
         lassign $state name when levels nodes checks
         foreach {node bit} $nodes {
             set value [dict get $results $name.$node]
-            set middle [expr {[string match sleep* $name] ? ($vdd - 0.4 + 0.6) / 2.0 : $vdd / 2.0}]
+            set middle [expr {[string match sleep* $name] ? ([sleep_level 1 $vdd] + [sleep_level 0 $vdd]) / 2.0 : $vdd / 2.0}]
             if {($bit && $value <= $middle) || (!$bit && $value >= $middle)} {
                 error "char: $cell $corner: state $name lost its stored value at $node ([format %.3f $value] V)"
             }

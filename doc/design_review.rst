@@ -10,6 +10,8 @@ simulated for them. Row D was found while the dual-stack flop was built, rows E 
 characterised, and rows L to R in a review of the characteriser, the block check, the testbenches and
 their tests. Findings 14 and 15 come from a review of the sleep-current change to the design, which ran
 short probes on the extracted cells, and row S was found while the wake recovery search was built.
+Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to Z were
+found while the study and the redrawn cell were built.
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +331,10 @@ short probes on the extracted cells, and row S was found while the wake recovery
      - False catch: a void run stood in for a measured miss.
      - The deck measures whether Q comes within 10% of its rail after wake before it measures when.
        The post prints every figure, with ``wake_ns = nan`` and the case named on stderr where Q never
-       got there, and exits non-zero on a missing or garbled record. A stored 1 then sits near the
-       keeper level at the wake time, so retention_q1 fails by its figure.
-     - The ``[[fault]]`` p5_contact with ``fails = "spec:retention_q1"``, and retention-4.1 to 4.6 and
+       got there, and exits non-zero on a missing or garbled record. In the redrawn cell a stored 1
+       sits near VPWR through sleep, so the fault moved to the footer: with N5's VGND licons erased,
+       VGNDV stays at the keeper's level after wake and a stored 0 misses by its figure.
+     - The ``[[fault]]`` n5_contact with ``fails = "spec:retention_q0"``, and retention-4.1 to 4.6 and
        5.3.
      - Yes.
    * - Q
@@ -409,6 +412,89 @@ short probes on the extracted cells, and row S was found while the wake recovery
      - The testbench runs at reltol 1e-4, where 1e-4 and 1e-5 agree within 1 mV.
      - retention-toggle-1.1, the toggling margin against a second deck at reltol 1e-5.
      - Yes. A doubled q0_frac_max is no longer caught by figures-wake-4 at this reltol, a listed miss.
+
+   * - 16
+     - The release 1 dff_ds_1 asleep draws more than the kit's dfxtp_1 awake with its clock stopped:
+       6.31 times at ss_100C_1v60 and 0.376 at tt_025C_1v80 in the worst (Q, D) state, both cells
+       extracted and simulated in the sleepleak testbench. Its off single-threshold pull-ups leak with
+       some 0.45 V across the core, and at 100 C that costs more than the kit flop's hvt core at the
+       full supply.
+     - The flop has no reason to exist while it leaks more than the kit's plain flop.
+     - The sleep study; the redrawn cell puts every off pull-up of the retained rails in an hvt stack,
+       collapses the master behind its own sleep switches, narrows the master and latch pull-ups and
+       keeps one keeper on each side.
+     - sleepleak.kit_ratio_worst with the binding row sleep_vs_kit at both corners; the breakdown
+       against the total just past 1% and a dropped device (sleepleak-*), the worst state in both
+       orders, and the kit flop against the characteriser's leakage deck.
+     - Yes. CHOSEN_TT of the kit at tt and CHOSEN_SS at ss in the commit's signoff run, so the row
+       holds at tt and stays open at ss (``signoff/pending``).
+   * - 17
+     - The release 1 dff_ds_1 loses data under device mismatch at ss: in the review's probe 3 of 8
+       samples woke with the stored value inverted after an aligned sleep, and the run was voided
+       because the wake measure found nothing, so no row showed it. The mismatch testbench finds 16 of
+       30 samples holding at ss (all 30 at tt).
+     - Data loss in sleep at the slow corner.
+     - The redrawn cell keeps its retained rails near the real ones in sleep and keeps D's edges off
+       them. The mismatch testbench runs the aligned case for both stored values, and signoff runs it
+       with 30 samples at both corners.
+     - The rows mismatch_q1 and mismatch_q0 of ``signoff/mistack.toml`` (``samples = 30``, both
+       corners); mismatch-1 to 12 on the testbench's figures.
+     - Yes. CHOSEN_MISMATCH samples hold.
+   * - U
+     - The characteriser's hold sample moved D to its target after edge A's fall and back at the
+       offset before edge B, so for a 1.5 ns D slew the data turned back before it reached its target
+       at every offset below about -0.25 ns, and the sweep went on past its window with a broken
+       stimulus. The redrawn flop's hold with a slow D lies below -0.6 ns.
+     - Wrong result without an error, for the slow-D hold entries.
+     - D moves 1 ns after edge A, the sample refuses an offset whose D would turn back early, and the
+       hold sweep runs to -1.5 ns.
+     - char-hold-1 and 2, char-search-2 and 3, char-constraint-6.
+     - Yes.
+   * - V
+     - The retention testbench's wake measure looked for Q crossing into 10% of its rail after SLEEP
+       fell. A flop whose Q stays within the band through sleep has no crossing, so the measure
+       failed and voided the whole run.
+     - Void run, for every retention row.
+     - The wake is 0 where Q never leaves the band after SLEEP falls and the last crossing into it
+       otherwise.
+     - figures-wake-7 to 13, with stand-in flops inside the band, leaving and coming back, and never
+       reaching it.
+     - Yes.
+   * - W
+     - A schematic netlist has no junction areas. At ss 100 C the reverse-biased junctions of a
+       cut-off cell carry most of its sleep current (a 0.90 um p drain leaks 2.0 pA), so the study's
+       schematic of the drawn design read 0.09 of the kit at ss where its extraction reads
+       CHOSEN_SS.
+     - Wrong conclusion of the study at the slow corner.
+     - The study judges sleep current at ss only on extractions and on variants of them, and marks
+       schematic figures as floors.
+     - The study's table.
+     - Yes.
+   * - X
+     - An operating point of the redrawn flop asleep does not converge from node sets: ngspice falls
+       back to gmin stepping and lands on a metastable point with microamps flowing, which the
+       stored-value check refused.
+     - Blocks the sleep figures and the characteriser's sleep rows.
+     - The sleepleak testbench, the characteriser's leakage states and its wake chains start awake
+       and go to sleep in a transient; the sleep figures are read at the end of a 20 s sleep, the
+       wake chains after 1 ms.
+     - The sleepleak settle check (10 uV over the last 10 ms) and its held figure; char-leak-1.
+     - Yes.
+   * - Y
+     - In that 20 s transient a largest step of 100 ms flipped the latch of a chained flop at tt and
+       gmin 1e-16, where 10 ms does not.
+     - False data loss, a numerical one.
+     - The largest step is 10 ms; a flipped latch fails the run by the held figure, never passes.
+     - sleepleak.held.
+     - Yes.
+   * - Z
+     - The redrawn flop's sleep power at tt is about 0.5 pW, where gmin 1e-15 across its junctions is
+       no longer negligible: the sleep figure moves GMIN_TT from gmin 1e-15 to 1e-16.
+     - The specification row sleep_leakage_gmin misses at tt.
+     - None in this release: the row compares 1e-15 with 1e-16, which the specification fixes, and the
+       1e-15 figure is the higher, so the kit ratio errs on the safe side.
+     - sleepleak.gmin_pct.
+     - Yes; the row stands in ``signoff/pending``.
 
 Not faults
 ----------

@@ -5,6 +5,7 @@ set figures_root [file normalize [file join [file dirname [info script]] ..]]
 set figures_cases [file join $figures_root tests cases bench_figures]
 set figures_vdd 1.8
 set figures_count 0
+set figures_standins {}
 
 source [file join $figures_root tech template.tcl]
 source [file join $figures_root bench retention.tcl]
@@ -172,6 +173,34 @@ proc figures_sleep {rows column vdd} {
     dict create wake [figures_at $rows $column $look] least $least greatest $greatest
 }
 
+# time from SLEEP's fall through mid-supply until Q stays within a tenth of vdd of its rail, 0
+# where it never leaves that band and "" where it ends outside; column 1 is SLEEP
+proc figures_wake_delay {rows column vdd stored} {
+    set half [expr {$vdd / 2.0}]
+    set fall [figures_crossing $rows 1 $half fall [figures_crossing $rows 1 $half rise 0]]
+    set target [expr {$vdd * (0.1 + 0.8 * $stored)}]
+    set then $fall
+    set before [figures_at $rows $column $fall]
+    set since [expr {($stored ? $before >= $target : $before <= $target) ? $fall : ""}]
+    foreach row $rows {
+        set now [lindex $row 0]
+        if {$now <= $fall} continue
+        set value [lindex $row $column]
+        set inside [expr {$stored ? $value >= $target : $value <= $target}]
+        if {!$inside} {
+            set since ""
+        } elseif {$since eq ""} {
+            set since [expr {$then + ($now - $then) * double($target - $before) / ($value - $before)}]
+        }
+        set then $now
+        set before $value
+    }
+    if {$since eq ""} {
+        return ""
+    }
+    expr {$since - $fall}
+}
+
 # agreement, empty when within the tolerance
 
 proc figures_relative {name value reference tolerance} {
@@ -320,7 +349,7 @@ proc figures_first_grain {} {
 
 # The retention bench runs with stored 0 and 1 at its first order and step only, which must be
 # aligned SLEEP and SLEEPB with D still and the capture at the recovery time (2 ns here).
-proc figures_retention_deck {} {
+proc figures_retention_source {} {
     global figures_root
     set deck [figures_read [file join $figures_root bench retention.sp]]
     foreach name {orders skews toggles tights finer grains steps} {
@@ -332,8 +361,44 @@ proc figures_retention_deck {} {
         error "the retention bench's first case is not aligned with D still at the recovery time"
     }
     regsub -line {^set values = .*$} $deck {set values = ( 0 1 )} deck
-    figures_deck "retention, stored 0 and 1 aligned at the coarse step" $deck mistack_dff_ds_1 \
-        [list [retention::capture_params 2.0]]
+    return $deck
+}
+
+proc figures_retention_deck {} {
+    figures_deck "retention, stored 0 and 1 aligned at the coarse step" [figures_retention_source] \
+        mistack_dff_ds_1 [list [retention::capture_params 2.0]]
+}
+
+# The same case on a stand-in flop whose Q is a source, from a case file. It needs no models,
+# so it runs at once, in a folder of its own, and the post reads its records.
+proc figures_standin {name} {
+    global figures_root figures_cases figures_standins figures_vdd
+    if {[dict exists $figures_standins $name]} {
+        return [dict get $figures_standins $name]
+    }
+    set folder [figures_scratch]
+    set lines [list "* retention on the stand-in $name" ".param vdd=$figures_vdd" \
+        ".include [file join $figures_cases $name.sp]" [retention::capture_params 2.0]]
+    set body [join [lrange [split [figures_retention_source] \n] 1 end] \n]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $lines \n]\n$body
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset numdgt=15"
+    close $channel
+    bench::ngspice $folder run.sp run.log
+
+    set raw [bench::read_raw [file join $folder retention.raw]]
+    set rows {}
+    foreach stored {0 1} {
+        dict set rows $stored [figures_waveform [file join $folder wake_s${stored}_aligned_[figures_first_grain].txt] {v(sleep) v(q)}]
+    }
+    set post [figures_retention_folder $raw]
+    set printed [figures_post [file join $figures_root bench retention.tcl] $post reduce]
+    set errors [split [string trim [figures_read [file join $post post.stderr]]] \n]
+    set run [dict create raw $raw rows $rows printed $printed errors $errors]
+    dict set figures_standins $name $run
+    return $run
 }
 
 # a run that left no log or logged an error, by deck name
@@ -419,10 +484,11 @@ proc figures_penalty_with {overrides} {
     list $raw [figures_post [file join $figures_root bench penalty.tcl] $folder]
 }
 
-# The post of the retention bench wants every case. The aligned coarse records of each stored
-# value stand in for the rest, so each least and greatest it takes is that case's. The toggling
-# case's own records say its rails stood still, and the tight captures come at the tight time.
-proc figures_retention_post {raw} {
+# A run folder for the post of the retention bench, which wants every case. The aligned coarse
+# records of each stored value stand in for the rest, so each least and greatest it takes is
+# that case's. The toggling case's own records say its rails stood still, and the tight
+# captures come at the tight time.
+proc figures_retention_folder {raw} {
     global figures_root
     set deck [figures_read [file join $figures_root bench retention.sp]]
     set full $raw
@@ -453,7 +519,12 @@ proc figures_retention_post {raw} {
         puts $channel "raw $name $value"
     }
     close $channel
-    figures_post [file join $figures_root bench retention.tcl] $folder reduce
+    return $folder
+}
+
+proc figures_retention_post {raw} {
+    global figures_root
+    figures_post [file join $figures_root bench retention.tcl] [figures_retention_folder $raw] reduce
 }
 
 proc figures_retention {} {
@@ -475,6 +546,40 @@ proc figures_retention {} {
     set second [dict create 0 [figures_sleep $rows 2 $figures_vdd] 1 [figures_sleep $rows 3 $figures_vdd]]
     set figures_retention [dict create raw $raw printed [figures_retention_post $raw] \
         waves $waves second $second rows $bench_rows]
+}
+
+# the greatest wake delay over both stored values in the bench's waveforms, in ns
+proc figures_wave_delay_ns {run} {
+    global figures_vdd
+    set delays {}
+    foreach stored {0 1} {
+        set delay [figures_wake_delay [dict get $run rows $stored] 2 $figures_vdd $stored]
+        if {$delay eq ""} {
+            error "Q of stored $stored does not stay within a tenth of vdd of its rail in the bench's waveform"
+        }
+        lappend delays [expr {$delay * 1e9}]
+    }
+    tcl::mathfunc::max {*}$delays
+}
+
+# a stand-in run's wake records, the test's own delays from its waveforms, both in ns or none,
+# and the printed wake_ns
+proc figures_wake_results {run} {
+    global figures_vdd
+    set results {}
+    foreach stored {0 1} {
+        set name wake_s${stored}_aligned_[figures_first_grain]
+        lappend results [expr {[dict exists $run raw $name] ? [format %.6g [expr {[dict get $run raw $name] * 1e9}]] : "none"}]
+    }
+    foreach stored {0 1} {
+        set delay [figures_wake_delay [dict get $run rows $stored] 2 $figures_vdd $stored]
+        lappend results [expr {$delay eq "" ? "none" : [format %.6g [expr {$delay * 1e9}]]}]
+    }
+    lappend results [dict get $run printed wake_ns]
+}
+
+proc figures_wake_lines {run} {
+    lsearch -all -inline -glob [dict get $run errors] "retention: no wake delay *"
 }
 
 # the bench's records with stored 0 and stored 1 exchanged
@@ -500,6 +605,10 @@ set figures_wave_margin 10e-6
 # margin doubled or halved (15 mV or more at tt).
 set figures_second_wake 2e-3
 set figures_second_margin 8e-3
+
+# The wake delay of the bench and of the test read the same time points of Q, so they differ by
+# the six digits of the record only, well under 1 ps.
+set figures_wave_delay 1e-3
 
 # reading waveforms
 
@@ -592,6 +701,28 @@ test figures-measure-8 {Q at the wake time and its extremes in sleep} -body {
     set measured [figures_sleep $rows 2 1.8]
     list [format %.6g [dict get $measured wake]] [dict get $measured least] [dict get $measured greatest]
 } -result {1.3 0.4 1.6}
+
+# SLEEP falls through mid-supply at 1.5 ns
+test figures-measure-9 {wake delay: inside the band throughout, the last entry, never there or not for good} -body {
+    set results {}
+    foreach {stored q} {
+        1 {1.7 1.7 1.7 1.8}
+        1 {1.7 1.8 1.5 1.7 1.5 1.8}
+        0 {0.1 0.0 0.3 0.1 0.3 0.0}
+        1 {1.7 1.7 1.5 1.6}
+        1 {1.7 1.8 1.5 1.7 1.5}
+    } {
+        set rows {}
+        foreach time {0 1e-9 2e-9 3e-9 4e-9 5e-9} sleep {0 1.8 0 0 0 0} value $q {
+            if {$value ne ""} {
+                lappend rows [list $time $sleep $value]
+            }
+        }
+        set delay [figures_wake_delay $rows 2 1.8 $stored]
+        lappend results [expr {$delay eq "" ? "" : [format %.6g [expr {$delay * 1e9}]]}]
+    }
+    set results
+} -result {0 2.9 2.9 {} {}}
 
 # reductions of the second decks
 
@@ -756,6 +887,51 @@ test figures-wake-6 {Q read 10 ns after SLEEP rises fails both comparisons} -bod
     }
     set found
 } -result {{{q1_frac_min, in V} {q0_frac_max, in V}} {{q1_frac_min, in V} {q0_frac_max, in V}}}
+
+# wake delay, at tt and on stand-in flops
+
+test figures-wake-7 {wake_ns agrees with the bench's waveform} -body {
+    set run [figures_retention]
+    figures_absolute wake_ns [figures_figure [dict get $run printed] wake_ns] [figures_wave_delay_ns $run] \
+        $figures_wave_delay
+} -result {}
+
+test figures-wake-8 {a doubled wake_ns fails} -body {
+    set run [figures_retention]
+    set printed [dict get $run printed]
+    figures_failing [list [figures_absolute wake_ns [expr {2 * [figures_figure $printed wake_ns]}] \
+        [figures_wave_delay_ns $run] $figures_wave_delay]]
+} -result wake_ns
+
+test figures-wake-9 {a Q inside the band when SLEEP falls wakes at 0} -body {
+    figures_wake_results [figures_standin wake_inside]
+} -result {0 0 0 0 0}
+
+# Q is inside the band when SLEEP falls, 50 ps after twake. It leaves, enters again 1.733 ns after
+# twake, leaves once more and enters for good at 3.8 ns.
+test figures-wake-10 {the last entry into the band counts, not the first} -body {
+    set run [figures_standin wake_return]
+    set rows [dict get $run rows 1]
+    set fall [figures_crossing $rows 1 [expr {$figures_vdd / 2}] fall [figures_crossing $rows 1 [expr {$figures_vdd / 2}] rise 0]]
+    set first [figures_crossing $rows 2 [expr {0.9 * $figures_vdd}] rise $fall]
+    list {*}[figures_wake_results $run] [format %.6g [expr {($first - $fall) * 1e9}]] [figures_wake_lines $run]
+} -result {3.75 3.75 3.75 3.75 3.75 1.68333 {}}
+
+test figures-wake-11 {a Q that never reaches the band has no wake_ns, and each case is named} -body {
+    set run [figures_standin wake_short]
+    list {*}[figures_wake_results $run] [figures_wake_lines $run]
+} -result {none none none none nan {{retention: no wake delay for wake_s0_aligned_coarse: after wake Q came no nearer its rail than 0.4 V, against 0.18 V} {retention: no wake delay for wake_s1_aligned_coarse: after wake Q came no nearer its rail than 1.4 V, against 1.62 V}}}
+
+test figures-wake-12 {a Q that leaves the band for good has no wake_ns, and each case is named} -body {
+    set run [figures_standin wake_lost]
+    list {*}[figures_wake_results $run] [figures_wake_lines $run]
+} -result {none none none none nan {{retention: no wake delay for wake_s0_aligned_coarse: after wake Q reached 0.1 V, past 0.18 V, and left the band again by the end of the run} {retention: no wake delay for wake_s1_aligned_coarse: after wake Q reached 1.7 V, past 1.62 V, and left the band again by the end of the run}}}
+
+test figures-wake-13 {a wake record before SLEEP's fall fails the post} -body {
+    set raw [dict get [figures_standin wake_return] raw]
+    dict set raw wake_s1_aligned_[figures_first_grain] -1e-12
+    figures_retention_post $raw
+} -returnCodes error -match glob -result {post retention.tcl failed: *raw record wake_s1_aligned_coarse is -1e-12, before SLEEP fell}
 
 # retention margin at tt
 

@@ -37,6 +37,20 @@ test char-parse-6 {an optional key may come back empty, a required one may not} 
     dict size [char::parse [char_case failed.txt] {A.Y.0.0.fall_delay} *.rise_delay]
 } -result 2
 
+# --- hold samples: D must reach its target before it turns back
+
+test char-hold-1 {a hold sample at the sweep's most negative offset with the slowest slews keeps D monotonic} -body {
+    set slow [lindex [char::grid constraint_slew] end]
+    set d [dict get [char::sample hold 1 [lindex [char::sweep_offsets hold] end] 0.0 $slow $slow 1.8] d]
+    set times [lmap {t v} $d {set t}]
+    expr {$times eq [lsort -real $times]}
+} -result 1
+
+test char-hold-2 {a hold sample whose D would turn back before its target is refused} -body {
+    set slow [lindex [char::grid constraint_slew] end]
+    char::sample hold 1 -3.0e-9 0.0 $slow $slow 1.8
+} -returnCodes error -match glob -result {char: a hold sample at -3e-09 s turns D back before it reaches its target}
+
 # --- the run: a stand-in for ngspice writes a result line in two pieces around a message, as
 # ngspice does when a model warning of a transient falls on a flush of its buffered output
 
@@ -153,12 +167,12 @@ test char-search-1 {a negative setup is found as negative, at or above the thres
 } -result {1 1 1}
 
 test char-search-2 {a hold past the last offset of its window fails} -body {
-    charmodel::search {setup 0.2e-9 hold -0.61e-9 high 0.3e-9 low 0.3e-9}
-} -returnCodes error -result {char: mistack_dff_1 tt_025C_1v80: hold.1.0.0 still passes at -0.6e-9, past its window}
+    charmodel::search {setup 0.2e-9 hold -1.51e-9 high 0.3e-9 low 0.3e-9}
+} -returnCodes error -result {char: mistack_dff_1 tt_025C_1v80: hold.1.0.0 still passes at -1.5e-9, past its window}
 
 test char-search-3 {a hold just inside the last offset of its window is found} -body {
-    set found [dict get [charmodel::search {setup 0.2e-9 hold -0.59e-9 high 0.3e-9 low 0.3e-9}] hold.0.2.2]
-    list [expr {$found >= -0.59e-9}] [expr {$found <= -0.3e-9}]
+    set found [dict get [charmodel::search {setup 0.2e-9 hold -1.49e-9 high 0.3e-9 low 0.3e-9}] hold.0.2.2]
+    list [expr {$found >= -1.49e-9}] [expr {$found <= -1.0e-9}]
 } -result {1 1}
 
 test char-search-4 {a setup harder than the easiest offset fails} -body {
@@ -277,7 +291,7 @@ test char-recovery-6 {a bracketed wake takes one sample a secant session for eac
 
 test char-recovery-7 {a wake sample that started with a stored value lost fails} -body {
     charmodel::wake_search 1.0e-9 0.3e-9 recovery.0.late.2.second.sb
-} -returnCodes error -result {char: mistack_dff_ds_1 tt_025C_1v80: recovery.0.late sample 2 started asleep with the second flop's sb at 1.400 V, off its stored value}
+} -returnCodes error -result {char: mistack_dff_ds_1 tt_025C_1v80: recovery.0.late sample 2 slept with the second flop's sb at 1.800 V, off its stored value}
 
 test char-recovery-8 {a flop without held pins gets no wake search} -body {
     set found [charmodel::search {setup 0.2e-9 hold 0.05e-9 high 0.3e-9 low 0.3e-9}]

@@ -326,8 +326,8 @@ test char-constraint-5 {a value at the easiest offset is inside the sweep, one j
 } -result {3.562e-10 1 {setup offset 3e-09 lies outside the sweep from 3.0e-9 to -0.8e-9}}
 
 test char-constraint-6 {a value just above the last sweep offset is inside, one at it is not} -body {
-    list [format %.4g [recheck::step hold -0.5999e-9]] [catch {recheck::step hold -0.6e-9} message] $message
-} -result {7.125e-11 1 {hold offset -6e-10 lies outside the sweep from 3.0e-9 to -0.6e-9}}
+    list [format %.4g [recheck::step hold -1.4999e-9]] [catch {recheck::step hold -1.5e-9} message] $message
+} -result {1.187e-10 1 {hold offset -1.5e-09 lies outside the sweep from 3.0e-9 to -1.5e-9}}
 
 # --- the definition, at 10% push-out and just past it, for both stored values
 

@@ -27,24 +27,30 @@ proc leak_factor {a b} {
 test char-leak-1 {the sleep rows of dff_ds_1 at tt are within 1.35 of the sleepleak bench} -body {
     global leak_root
     set folder [leak_scratch]
-    set deck [split [libread::text [file join $leak_root bench sleepleak.sp]] \n]
-    set lines [list "* sleepleak bench with its models and netlists, for tests/char_leakage.test" \
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel [join [list "* tt_025C_1v80 for tests/char_leakage.test" \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".include [file join $leak_root build extracted mistack_dff_ds_1.spice]" \
-        ".include [file join $leak_root build extracted mistack_dff_1.spice]" \
-        ".param vdd=1.8" ".temp 25"]
-    set channel [open [file join $folder sleepleak.sp] w]
-    puts $channel [join [concat $lines [lrange $deck 1 end]] \n]
+        ".option gmin=[template::get gmin]" ".temp 25" ".param vdd=1.8"] \n]
     close $channel
-    exec sh -c "cd '$folder' && ngspice -b sleepleak.sp > sleepleak.log 2>&1"
-    set figures [sleepleak::figures [bench::read_raw [file join $folder raw.txt]]]
+
+    # the bench's deck at gmin 1e-15 alone, which is all that its per-state figures take
+    sleepleak::write_deck $folder "sleepleak bench for tests/char_leakage.test" $header \
+        [file join $leak_root build extracted mistack_dff_ds_1.spice] 15
+    bench::ngspice $folder run.sp run.log
+    set raw [bench::read_raw [file join $folder raw.txt]]
+
     set rows [libread::leakage [file join $leak_root build char lib mistack_tt_025C_1v80.lib] mistack_dff_ds_1]
     set report {}
     foreach q {0 1} {
         foreach d {0 1} {
+            set point [sleepleak::point ds q${q}d$d 15]
+            if {![sleepleak::held $raw $point q${q}d$d]} {
+                error "the bench's point $point lost its state"
+            }
             set when [expr {$d ? "D" : "!D"}]
             set when "!CLK&$when&SLEEP&!SLEEPB&[expr {$q ? "Q" : "!Q"}]"
-            set bench_pw [dict get $figures ds_q${q}d${d}_pw]
+            set bench_pw [expr {[sleepleak::power $raw $point [sleepleak::sources ds]] * 1e12}]
             set liberty_pw [expr {[dict get $rows $when] * 1e3}]
             lappend report q${q}d$d [expr {[leak_factor $bench_pw $liberty_pw] <= 1.35}]
         }

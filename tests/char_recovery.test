@@ -97,10 +97,10 @@ proc wake::deck {times} {
                     # master on its D, all between the virtual rails
                     set stored [expr {$flop eq "first" ? $value : !$value}]
                     foreach {node bit} [list s $stored sb [expr {!$stored}] m [expr {!$stored}] mb $stored] {
-                        lappend nodesets "v(x${tag}_$flop.$node)=[expr {$bit ? $vdd - 0.4 : 0.6}]"
+                        lappend nodesets "v(x${tag}_$flop.$node)=[expr {$bit ? $vdd : 0.2}]"
                     }
-                    lappend nodesets "v($out)=[expr {$stored ? $vdd - 0.4 : 0.6}]" \
-                        "v(x${tag}_$flop.vvdd)=[expr {$vdd - 0.45}]" "v(x${tag}_$flop.vgndv)=0.7"
+                    lappend nodesets "v($out)=[expr {$stored ? $vdd : 0.2}]" \
+                        "v(x${tag}_$flop.vvdd)=$vdd" "v(x${tag}_$flop.vgndv)=0.2"
                     foreach node {s sb} {
                         lappend measures "meas tran ${tag}_${flop}_$node find v(x${tag}_$flop.$node) at=0"
                     }
@@ -265,7 +265,7 @@ test char-wake-2 {each CLK edge of the run comes its time after the later wake e
 } -result {}
 
 test char-wake-3 {every chain of the run started asleep with its stored values} -body {
-    set middle [expr {($wake::vdd - 0.4 + 0.6) / 2.0}]
+    set middle [expr {($wake::vdd + 0.2) / 2.0}]
     set lost {}
     foreach results [wake::simulate [wake::built_times]] {
         foreach value {1 0} {

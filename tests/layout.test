@@ -64,7 +64,7 @@ test layout-4 {two-finger devices, one of sleep length, draw clean between taps}
 } -result 0
 
 test layout-6 {the dual-stack flop at the top of every sleep-width range draws clean between taps} -body {
-    lassign [draw mistack_dff_ds_1 $outdir MISTACK_SIZES {p5 1.0 keeper_n 0.84 keeper_p 0.84 n5 1.0}] code output
+    lassign [draw mistack_dff_ds_1 $outdir MISTACK_SIZES {p5 1.0 keeper_n 0.84 keeper_p 0.84 n5 1.45 p5x 1.0 n5x 1.0}] code output
     if {$code} {error $output}
     row_drc $outdir mistack_dff_ds_1
 } -result 0
@@ -75,18 +75,22 @@ test layout-7 {a header one grid step past its range is refused} -body {
 } -result {1 1}
 
 test layout-8 {a footer one grid step past its range is refused} -body {
-    lassign [draw mistack_dff_ds_1 $outdir.wide MISTACK_SIZES {n5 1.005}] code output
-    list $code [regexp {n5 width 1.005 is outside its range 0.50 to 1.00} $output]
+    lassign [draw mistack_dff_ds_1 $outdir.wide MISTACK_SIZES {n5 1.455}] code output
+    list $code [regexp {n5 width 1.455 is outside its range 0.50 to 1.45} $output]
 } -result {1 1}
 
 # one grid step past the other ends of the sleep-width ranges
 foreach {n device width range} {
     9 p5 0.445 {0.45 to 1.00}
-    10 n5 0.495 {0.50 to 1.00}
+    10 n5 0.495 {0.50 to 1.45}
     11 keeper_n 0.415 {0.42 to 0.84}
     12 keeper_n 0.845 {0.42 to 0.84}
     13 keeper_p 0.445 {0.45 to 0.84}
     14 keeper_p 0.845 {0.45 to 0.84}
+    15 p5x 0.445 {0.45 to 1.00}
+    16 p5x 1.005 {0.45 to 1.00}
+    17 n5x 0.495 {0.50 to 1.00}
+    18 n5x 1.005 {0.50 to 1.00}
 } {
     test layout-$n "a $device width of $width, one grid step outside $range, is refused" -body {
         lassign [draw mistack_dff_ds_1 $outdir.wide MISTACK_SIZES [list $device $width]] code output

@@ -13,7 +13,8 @@ T {slave input} 1140 -500 0 0 0.3 0.3 {}
 T {slave inverter} 1380 -500 0 0 0.3 0.3 {}
 T {slave feedback} 1620 -500 0 0 0.3 0.3 {}
 T {output driver} 1860 -500 0 0 0.3 0.3 {}
-T {sleep switches} -640 -660 0 0 0.3 0.3 {}
+T {sleep switches of the retained rails} -640 -660 0 0 0.3 0.3 {}
+T {sleep switches of the collapsing rails} -1240 -660 0 0 0.3 0.3 {}
 N 20 -420 20 -290 {lab=VVDD}
 N 20 -110 20 20 {lab=VGNDV}
 N 20 -260 40 -260 {lab=VPB}
@@ -24,18 +25,28 @@ N -60 -200 -20 -200 {lab=CLK}
 N 20 -230 20 -200 {lab=ckb}
 N 20 -200 20 -170 {lab=ckb}
 N 20 -200 60 -200 {lab=ckb}
-N 260 -420 260 -290 {lab=VVDD}
-N 260 -110 260 20 {lab=VGNDV}
+N 260 -420 260 -390 {lab=VVDD}
+N 260 -10 260 20 {lab=VGNDV}
+N 260 -360 280 -360 {lab=VPB}
 N 260 -260 280 -260 {lab=VPB}
 N 260 -140 280 -140 {lab=VNB}
+N 260 -40 280 -40 {lab=VNB}
+N 260 -330 260 -310 {lab=x2}
+N 260 -310 260 -290 {lab=x2}
+N 260 -310 300 -310 {lab=x2}
+N 260 -110 260 -90 {lab=y2}
+N 260 -90 260 -70 {lab=y2}
+N 260 -90 300 -90 {lab=y2}
 N 220 -260 220 -200 {lab=ckb}
 N 220 -200 220 -140 {lab=ckb}
 N 180 -200 220 -200 {lab=ckb}
 N 260 -230 260 -200 {lab=ckp}
 N 260 -200 260 -170 {lab=ckp}
 N 260 -200 300 -200 {lab=ckp}
-N 500 -420 500 -390 {lab=VVDD}
-N 500 -10 500 20 {lab=VGNDV}
+N 180 -360 220 -360 {lab=ckb}
+N 180 -40 220 -40 {lab=ckb}
+N 500 -420 500 -390 {lab=VVDDX}
+N 500 -10 500 20 {lab=VGNDX}
 N 500 -360 520 -360 {lab=VPB}
 N 500 -260 520 -260 {lab=VPB}
 N 500 -140 520 -140 {lab=VNB}
@@ -54,8 +65,8 @@ N 500 -200 500 -170 {lab=mb}
 N 500 -200 540 -200 {lab=mb}
 N 420 -360 460 -360 {lab=ckp}
 N 420 -40 460 -40 {lab=ckb}
-N 740 -420 740 -290 {lab=VVDD}
-N 740 -110 740 20 {lab=VGNDV}
+N 740 -420 740 -290 {lab=VVDDX}
+N 740 -110 740 20 {lab=VGNDX}
 N 740 -260 760 -260 {lab=VPB}
 N 740 -140 760 -140 {lab=VNB}
 N 700 -260 700 -200 {lab=mb}
@@ -104,16 +115,26 @@ N 1220 -200 1220 -170 {lab=sb}
 N 1220 -200 1260 -200 {lab=sb}
 N 1140 -360 1180 -360 {lab=ckb}
 N 1140 -40 1180 -40 {lab=ckp}
-N 1460 -420 1460 -290 {lab=VVDD}
-N 1460 -110 1460 20 {lab=VGNDV}
+N 1460 -420 1460 -390 {lab=VVDD}
+N 1460 -10 1460 20 {lab=VGNDV}
+N 1460 -360 1480 -360 {lab=VPB}
 N 1460 -260 1480 -260 {lab=VPB}
 N 1460 -140 1480 -140 {lab=VNB}
+N 1460 -40 1480 -40 {lab=VNB}
+N 1460 -330 1460 -310 {lab=x7}
+N 1460 -310 1460 -290 {lab=x7}
+N 1460 -310 1500 -310 {lab=x7}
+N 1460 -110 1460 -90 {lab=y7}
+N 1460 -90 1460 -70 {lab=y7}
+N 1460 -90 1500 -90 {lab=y7}
 N 1420 -260 1420 -200 {lab=sb}
 N 1420 -200 1420 -140 {lab=sb}
 N 1380 -200 1420 -200 {lab=sb}
 N 1460 -230 1460 -200 {lab=s}
 N 1460 -200 1460 -170 {lab=s}
 N 1460 -200 1500 -200 {lab=s}
+N 1380 -360 1420 -360 {lab=sb}
+N 1380 -40 1420 -40 {lab=sb}
 N 1700 -420 1700 -390 {lab=VVDD}
 N 1700 -10 1700 20 {lab=VGNDV}
 N 1700 -360 1720 -360 {lab=VPB}
@@ -134,26 +155,31 @@ N 1700 -200 1700 -170 {lab=sb}
 N 1700 -200 1740 -200 {lab=sb}
 N 1620 -360 1660 -360 {lab=ckp}
 N 1620 -40 1660 -40 {lab=ckb}
-N 1940 -420 1940 -290 {lab=VVDD}
+N 1940 -420 1940 -390 {lab=VVDD}
 N 1940 -110 1940 20 {lab=VGNDV}
+N 1940 -360 1960 -360 {lab=VPB}
 N 1940 -260 1960 -260 {lab=VPB}
 N 1940 -140 1960 -140 {lab=VNB}
+N 1940 -330 1940 -310 {lab=x9}
+N 1940 -310 1940 -290 {lab=x9}
+N 1940 -310 1980 -310 {lab=x9}
 N 1900 -260 1900 -200 {lab=sb}
 N 1900 -200 1900 -140 {lab=sb}
 N 1860 -200 1900 -200 {lab=sb}
 N 1940 -230 1940 -200 {lab=Q}
 N 1940 -200 1940 -170 {lab=Q}
 N 1940 -200 1980 -200 {lab=Q}
+N 1860 -360 1900 -360 {lab=sb}
 N -200 -420 20 -420 {lab=VVDD}
 N -200 20 20 20 {lab=VGNDV}
 N 20 -420 260 -420 {lab=VVDD}
 N 20 20 260 20 {lab=VGNDV}
-N 260 -420 500 -420 {lab=VVDD}
-N 260 20 500 20 {lab=VGNDV}
-N 500 -420 740 -420 {lab=VVDD}
-N 500 20 740 20 {lab=VGNDV}
-N 740 -420 980 -420 {lab=VVDD}
-N 740 20 980 20 {lab=VGNDV}
+N 440 -420 500 -420 {lab=VVDDX}
+N 440 20 500 20 {lab=VGNDX}
+N 500 -420 740 -420 {lab=VVDDX}
+N 500 20 740 20 {lab=VGNDX}
+N 920 -420 980 -420 {lab=VVDD}
+N 920 20 980 20 {lab=VGNDV}
 N 980 -420 1220 -420 {lab=VVDD}
 N 980 20 1220 20 {lab=VGNDV}
 N 1220 -420 1460 -420 {lab=VVDD}
@@ -176,24 +202,30 @@ N -560 -580 -560 -530 {lab=VPWR}
 N -560 -470 -560 -420 {lab=VVDD}
 N -560 -500 -540 -500 {lab=VPB}
 N -640 -500 -600 -500 {lab=SLEEP}
-N -400 -520 -400 -500 {lab=kn}
-N -400 -500 -400 -480 {lab=kn}
-N -400 -500 -360 -500 {lab=kn}
+N -400 -520 -400 -500 {lab=VVDD}
+N -400 -500 -360 -500 {lab=VVDD}
 N -400 -550 -380 -550 {lab=VNB}
-N -400 -450 -380 -450 {lab=VNB}
 N -480 -550 -440 -550 {lab=VPWR}
-N -480 -450 -440 -450 {lab=VPWR}
 N -560 20 -560 70 {lab=VGNDV}
 N -560 130 -560 180 {lab=VGND}
 N -560 100 -540 100 {lab=VNB}
 N -640 100 -600 100 {lab=SLEEPB}
-N -400 80 -400 100 {lab=kp}
-N -400 100 -400 120 {lab=kp}
-N -400 100 -360 100 {lab=kp}
-N -400 50 -380 50 {lab=VPB}
+N -400 100 -400 120 {lab=VGNDV}
+N -400 100 -360 100 {lab=VGNDV}
 N -400 150 -380 150 {lab=VPB}
-N -480 50 -440 50 {lab=VGND}
 N -480 150 -440 150 {lab=VGND}
+N -1200 -580 -1120 -580 {lab=VPWR}
+N -1120 -580 -1120 -530 {lab=VPWR}
+N -1120 -470 -1120 -420 {lab=VVDDX}
+N -1120 -420 -1040 -420 {lab=VVDDX}
+N -1120 -500 -1100 -500 {lab=VPB}
+N -1200 -500 -1160 -500 {lab=SLEEP}
+N -1120 20 -1120 70 {lab=VGNDX}
+N -1120 20 -1040 20 {lab=VGNDX}
+N -1120 130 -1120 180 {lab=VGND}
+N -1200 180 -1120 180 {lab=VGND}
+N -1120 100 -1100 100 {lab=VNB}
+N -1200 100 -1160 100 {lab=SLEEPB}
 C {devices/ipin.sym} -60 -200 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} 420 -200 0 0 {name=p2 lab=D}
 C {devices/ipin.sym} -640 -500 0 0 {name=p3 lab=SLEEP}
@@ -222,15 +254,23 @@ spiceprefix=X
 C {devices/lab_pin.sym} 40 -260 0 1 {name=l1 lab=VPB}
 C {devices/lab_pin.sym} 40 -140 0 1 {name=l2 lab=VNB}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l3 lab=ckb}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -260 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 -360 0 0 {name=MP2A
 L=0.15
 W=0.9
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 240 -140 0 0 {name=MN2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 -260 0 0 {name=MP2B
+L=0.15
+W=0.9
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -140 0 0 {name=MN2B
 L=0.15
 W=0.45
 nf=1
@@ -238,13 +278,27 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -260 0 1 {name=l4 lab=VPB}
-C {devices/lab_pin.sym} 280 -140 0 1 {name=l5 lab=VNB}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=ckb}
-C {devices/lab_pin.sym} 300 -200 0 1 {name=l7 lab=ckp}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -40 0 0 {name=MN2A
+L=0.15
+W=0.45
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -360 0 1 {name=l4 lab=VPB}
+C {devices/lab_pin.sym} 280 -260 0 1 {name=l5 lab=VPB}
+C {devices/lab_pin.sym} 280 -140 0 1 {name=l6 lab=VNB}
+C {devices/lab_pin.sym} 280 -40 0 1 {name=l7 lab=VNB}
+C {devices/lab_pin.sym} 300 -310 0 1 {name=l8 lab=x2}
+C {devices/lab_pin.sym} 300 -90 0 1 {name=l9 lab=y2}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l10 lab=ckb}
+C {devices/lab_pin.sym} 300 -200 0 1 {name=l11 lab=ckp}
+C {devices/lab_pin.sym} 180 -360 0 0 {name=l12 lab=ckb}
+C {devices/lab_pin.sym} 180 -40 0 0 {name=l13 lab=ckb}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -360 0 0 {name=MP3A
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
 model=pfet_01v8
@@ -252,7 +306,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 480 -260 0 0 {name=MP3B
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
 model=pfet_01v8
@@ -274,18 +328,18 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -360 0 1 {name=l8 lab=VPB}
-C {devices/lab_pin.sym} 520 -260 0 1 {name=l9 lab=VPB}
-C {devices/lab_pin.sym} 520 -140 0 1 {name=l10 lab=VNB}
-C {devices/lab_pin.sym} 520 -40 0 1 {name=l11 lab=VNB}
-C {devices/lab_pin.sym} 540 -310 0 1 {name=l12 lab=x3}
-C {devices/lab_pin.sym} 540 -90 0 1 {name=l13 lab=y3}
-C {devices/lab_pin.sym} 540 -200 0 1 {name=l14 lab=mb}
-C {devices/lab_pin.sym} 420 -360 0 0 {name=l15 lab=ckp}
-C {devices/lab_pin.sym} 420 -40 0 0 {name=l16 lab=ckb}
+C {devices/lab_pin.sym} 520 -360 0 1 {name=l14 lab=VPB}
+C {devices/lab_pin.sym} 520 -260 0 1 {name=l15 lab=VPB}
+C {devices/lab_pin.sym} 520 -140 0 1 {name=l16 lab=VNB}
+C {devices/lab_pin.sym} 520 -40 0 1 {name=l17 lab=VNB}
+C {devices/lab_pin.sym} 540 -310 0 1 {name=l18 lab=x3}
+C {devices/lab_pin.sym} 540 -90 0 1 {name=l19 lab=y3}
+C {devices/lab_pin.sym} 540 -200 0 1 {name=l20 lab=mb}
+C {devices/lab_pin.sym} 420 -360 0 0 {name=l21 lab=ckp}
+C {devices/lab_pin.sym} 420 -40 0 0 {name=l22 lab=ckb}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -260 0 0 {name=MP4
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
 model=pfet_01v8
@@ -299,24 +353,24 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 -260 0 1 {name=l17 lab=VPB}
-C {devices/lab_pin.sym} 760 -140 0 1 {name=l18 lab=VNB}
-C {devices/lab_pin.sym} 660 -200 0 0 {name=l19 lab=mb}
-C {devices/lab_pin.sym} 780 -200 0 1 {name=l20 lab=m}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -360 0 0 {name=MP5A
+C {devices/lab_pin.sym} 760 -260 0 1 {name=l23 lab=VPB}
+C {devices/lab_pin.sym} 760 -140 0 1 {name=l24 lab=VNB}
+C {devices/lab_pin.sym} 660 -200 0 0 {name=l25 lab=mb}
+C {devices/lab_pin.sym} 780 -200 0 1 {name=l26 lab=m}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 -360 0 0 {name=MP5A
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 960 -260 0 0 {name=MP5B
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 -260 0 0 {name=MP5B
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 960 -140 0 0 {name=MN5B
@@ -335,30 +389,30 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 -360 0 1 {name=l21 lab=VPB}
-C {devices/lab_pin.sym} 1000 -260 0 1 {name=l22 lab=VPB}
-C {devices/lab_pin.sym} 1000 -140 0 1 {name=l23 lab=VNB}
-C {devices/lab_pin.sym} 1000 -40 0 1 {name=l24 lab=VNB}
-C {devices/lab_pin.sym} 1020 -310 0 1 {name=l25 lab=x5}
-C {devices/lab_pin.sym} 1020 -90 0 1 {name=l26 lab=y5}
-C {devices/lab_pin.sym} 900 -200 0 0 {name=l27 lab=m}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l28 lab=mb}
-C {devices/lab_pin.sym} 900 -360 0 0 {name=l29 lab=ckb}
-C {devices/lab_pin.sym} 900 -40 0 0 {name=l30 lab=ckp}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -360 0 0 {name=MP6A
+C {devices/lab_pin.sym} 1000 -360 0 1 {name=l27 lab=VPB}
+C {devices/lab_pin.sym} 1000 -260 0 1 {name=l28 lab=VPB}
+C {devices/lab_pin.sym} 1000 -140 0 1 {name=l29 lab=VNB}
+C {devices/lab_pin.sym} 1000 -40 0 1 {name=l30 lab=VNB}
+C {devices/lab_pin.sym} 1020 -310 0 1 {name=l31 lab=x5}
+C {devices/lab_pin.sym} 1020 -90 0 1 {name=l32 lab=y5}
+C {devices/lab_pin.sym} 900 -200 0 0 {name=l33 lab=m}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l34 lab=mb}
+C {devices/lab_pin.sym} 900 -360 0 0 {name=l35 lab=ckb}
+C {devices/lab_pin.sym} 900 -40 0 0 {name=l36 lab=ckp}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -360 0 0 {name=MP6A
 L=0.15
 W=0.9
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -260 0 0 {name=MP6B
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -260 0 0 {name=MP6B
 L=0.15
 W=0.9
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=MN6B
@@ -377,25 +431,33 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1240 -360 0 1 {name=l31 lab=VPB}
-C {devices/lab_pin.sym} 1240 -260 0 1 {name=l32 lab=VPB}
-C {devices/lab_pin.sym} 1240 -140 0 1 {name=l33 lab=VNB}
-C {devices/lab_pin.sym} 1240 -40 0 1 {name=l34 lab=VNB}
-C {devices/lab_pin.sym} 1260 -310 0 1 {name=l35 lab=x6}
-C {devices/lab_pin.sym} 1260 -90 0 1 {name=l36 lab=y6}
-C {devices/lab_pin.sym} 1140 -200 0 0 {name=l37 lab=m}
-C {devices/lab_pin.sym} 1260 -200 0 1 {name=l38 lab=sb}
-C {devices/lab_pin.sym} 1140 -360 0 0 {name=l39 lab=ckb}
-C {devices/lab_pin.sym} 1140 -40 0 0 {name=l40 lab=ckp}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -260 0 0 {name=MP7
+C {devices/lab_pin.sym} 1240 -360 0 1 {name=l37 lab=VPB}
+C {devices/lab_pin.sym} 1240 -260 0 1 {name=l38 lab=VPB}
+C {devices/lab_pin.sym} 1240 -140 0 1 {name=l39 lab=VNB}
+C {devices/lab_pin.sym} 1240 -40 0 1 {name=l40 lab=VNB}
+C {devices/lab_pin.sym} 1260 -310 0 1 {name=l41 lab=x6}
+C {devices/lab_pin.sym} 1260 -90 0 1 {name=l42 lab=y6}
+C {devices/lab_pin.sym} 1140 -200 0 0 {name=l43 lab=m}
+C {devices/lab_pin.sym} 1260 -200 0 1 {name=l44 lab=sb}
+C {devices/lab_pin.sym} 1140 -360 0 0 {name=l45 lab=ckb}
+C {devices/lab_pin.sym} 1140 -40 0 0 {name=l46 lab=ckp}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 -360 0 0 {name=MP7A
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -140 0 0 {name=MN7
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 -260 0 0 {name=MP7B
+L=0.15
+W=0.45
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -140 0 0 {name=MN7B
 L=0.15
 W=0.45
 nf=1
@@ -403,24 +465,38 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 -260 0 1 {name=l41 lab=VPB}
-C {devices/lab_pin.sym} 1480 -140 0 1 {name=l42 lab=VNB}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l43 lab=sb}
-C {devices/lab_pin.sym} 1500 -200 0 1 {name=l44 lab=s}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -360 0 0 {name=MP8A
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -40 0 0 {name=MN7A
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -260 0 0 {name=MP8B
+C {devices/lab_pin.sym} 1480 -360 0 1 {name=l47 lab=VPB}
+C {devices/lab_pin.sym} 1480 -260 0 1 {name=l48 lab=VPB}
+C {devices/lab_pin.sym} 1480 -140 0 1 {name=l49 lab=VNB}
+C {devices/lab_pin.sym} 1480 -40 0 1 {name=l50 lab=VNB}
+C {devices/lab_pin.sym} 1500 -310 0 1 {name=l51 lab=x7}
+C {devices/lab_pin.sym} 1500 -90 0 1 {name=l52 lab=y7}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l53 lab=sb}
+C {devices/lab_pin.sym} 1500 -200 0 1 {name=l54 lab=s}
+C {devices/lab_pin.sym} 1380 -360 0 0 {name=l55 lab=sb}
+C {devices/lab_pin.sym} 1380 -40 0 0 {name=l56 lab=sb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1680 -360 0 0 {name=MP8A
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1680 -260 0 0 {name=MP8B
+L=0.15
+W=0.45
+nf=1
+mult=1
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -140 0 0 {name=MN8B
@@ -439,22 +515,30 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -360 0 1 {name=l45 lab=VPB}
-C {devices/lab_pin.sym} 1720 -260 0 1 {name=l46 lab=VPB}
-C {devices/lab_pin.sym} 1720 -140 0 1 {name=l47 lab=VNB}
-C {devices/lab_pin.sym} 1720 -40 0 1 {name=l48 lab=VNB}
-C {devices/lab_pin.sym} 1740 -310 0 1 {name=l49 lab=x8}
-C {devices/lab_pin.sym} 1740 -90 0 1 {name=l50 lab=y8}
-C {devices/lab_pin.sym} 1620 -200 0 0 {name=l51 lab=s}
-C {devices/lab_pin.sym} 1740 -200 0 1 {name=l52 lab=sb}
-C {devices/lab_pin.sym} 1620 -360 0 0 {name=l53 lab=ckp}
-C {devices/lab_pin.sym} 1620 -40 0 0 {name=l54 lab=ckb}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -260 0 0 {name=MP9
+C {devices/lab_pin.sym} 1720 -360 0 1 {name=l57 lab=VPB}
+C {devices/lab_pin.sym} 1720 -260 0 1 {name=l58 lab=VPB}
+C {devices/lab_pin.sym} 1720 -140 0 1 {name=l59 lab=VNB}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l60 lab=VNB}
+C {devices/lab_pin.sym} 1740 -310 0 1 {name=l61 lab=x8}
+C {devices/lab_pin.sym} 1740 -90 0 1 {name=l62 lab=y8}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l63 lab=s}
+C {devices/lab_pin.sym} 1740 -200 0 1 {name=l64 lab=sb}
+C {devices/lab_pin.sym} 1620 -360 0 0 {name=l65 lab=ckp}
+C {devices/lab_pin.sym} 1620 -40 0 0 {name=l66 lab=ckb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 -360 0 0 {name=MP9A
 L=0.15
 W=0.9
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 -260 0 0 {name=MP9B
+L=0.15
+W=0.9
+nf=1
+mult=1
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1920 -140 0 0 {name=MN9
@@ -465,19 +549,26 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1960 -260 0 1 {name=l55 lab=VPB}
-C {devices/lab_pin.sym} 1960 -140 0 1 {name=l56 lab=VNB}
-C {devices/lab_pin.sym} 1860 -200 0 0 {name=l57 lab=sb}
+C {devices/lab_pin.sym} 1960 -360 0 1 {name=l67 lab=VPB}
+C {devices/lab_pin.sym} 1960 -260 0 1 {name=l68 lab=VPB}
+C {devices/lab_pin.sym} 1960 -140 0 1 {name=l69 lab=VNB}
+C {devices/lab_pin.sym} 1980 -310 0 1 {name=l70 lab=x9}
+C {devices/lab_pin.sym} 1860 -200 0 0 {name=l71 lab=sb}
+C {devices/lab_pin.sym} 1860 -360 0 0 {name=l72 lab=sb}
+C {devices/lab_pin.sym} 440 -420 0 0 {name=l73 lab=VVDDX}
+C {devices/lab_pin.sym} 440 20 0 0 {name=l74 lab=VGNDX}
+C {devices/lab_pin.sym} 920 -420 0 0 {name=l75 lab=VVDD}
+C {devices/lab_pin.sym} 920 20 0 0 {name=l76 lab=VGNDV}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -580 -500 0 0 {name=P5
-L=0.45
-W=0.45
+L=0.15
+W=3.0
 nf=1
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -540 -500 0 1 {name=l58 lab=VPB}
-C {devices/lab_pin.sym} -640 -420 0 0 {name=l59 lab=VVDD}
+C {devices/lab_pin.sym} -540 -500 0 1 {name=l77 lab=VPB}
+C {devices/lab_pin.sym} -640 -420 0 0 {name=l78 lab=VVDD}
 C {sky130_fd_pr/nfet_01v8.sym} -420 -550 2 1 {name=N6
 L=0.42
 W=0.42
@@ -486,30 +577,20 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -420 -450 2 1 {name=N7
-L=0.42
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -380 -550 0 1 {name=l60 lab=VNB}
-C {devices/lab_pin.sym} -380 -450 0 1 {name=l61 lab=VNB}
-C {devices/lab_pin.sym} -360 -500 0 1 {name=l62 lab=kn}
-C {devices/lab_pin.sym} -480 -550 0 0 {name=l63 lab=VPWR}
-C {devices/lab_pin.sym} -480 -450 0 0 {name=l64 lab=VPWR}
+C {devices/lab_pin.sym} -380 -550 0 1 {name=l79 lab=VNB}
+C {devices/lab_pin.sym} -360 -500 0 1 {name=l80 lab=VVDD}
+C {devices/lab_pin.sym} -480 -550 0 0 {name=l81 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8.sym} -580 100 0 0 {name=N5
 L=0.5
-W=0.5
+W=2.9
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -540 100 0 1 {name=l65 lab=VNB}
-C {devices/lab_pin.sym} -640 20 0 0 {name=l66 lab=VGNDV}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -420 50 0 0 {name=P6
+C {devices/lab_pin.sym} -540 100 0 1 {name=l82 lab=VNB}
+C {devices/lab_pin.sym} -640 20 0 0 {name=l83 lab=VGNDV}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -420 150 0 0 {name=P6
 L=0.45
 W=0.45
 nf=1
@@ -517,16 +598,30 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -420 150 0 0 {name=P7
-L=0.45
-W=0.45
+C {devices/lab_pin.sym} -380 150 0 1 {name=l84 lab=VPB}
+C {devices/lab_pin.sym} -360 100 0 1 {name=l85 lab=VGNDV}
+C {devices/lab_pin.sym} -480 150 0 0 {name=l86 lab=VGND}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -1140 -500 0 0 {name=P5X
+L=0.15
+W=1.0
 nf=1
 mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -380 50 0 1 {name=l67 lab=VPB}
-C {devices/lab_pin.sym} -380 150 0 1 {name=l68 lab=VPB}
-C {devices/lab_pin.sym} -360 100 0 1 {name=l69 lab=kp}
-C {devices/lab_pin.sym} -480 50 0 0 {name=l70 lab=VGND}
-C {devices/lab_pin.sym} -480 150 0 0 {name=l71 lab=VGND}
+C {devices/lab_pin.sym} -1100 -500 0 1 {name=l87 lab=VPB}
+C {devices/lab_pin.sym} -1200 -500 0 0 {name=l88 lab=SLEEP}
+C {devices/lab_pin.sym} -1200 -580 0 0 {name=l89 lab=VPWR}
+C {devices/lab_pin.sym} -1040 -420 0 1 {name=l90 lab=VVDDX}
+C {sky130_fd_pr/nfet_01v8.sym} -1140 100 0 0 {name=N5X
+L=0.5
+W=1.0
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -1100 100 0 1 {name=l91 lab=VNB}
+C {devices/lab_pin.sym} -1200 100 0 0 {name=l92 lab=SLEEPB}
+C {devices/lab_pin.sym} -1200 180 0 0 {name=l93 lab=VGND}
+C {devices/lab_pin.sym} -1040 20 0 1 {name=l94 lab=VGNDX}

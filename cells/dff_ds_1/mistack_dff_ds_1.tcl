@@ -1,9 +1,10 @@
-# sleep widths from the sizing table; the sizing loop redraws the cell through MISTACK_SIZES
-set sizes [dict create p5 0.45 keeper_n 0.42 keeper_p 0.45 n5 0.50]
+# sleep widths from the sizing table; the sizing loop redraws the cell through MISTACK_SIZES.
+# p5 and n5 are the widths of one finger of the header (three fingers) and the footer (two)
+set sizes [dict create p5 1.00 keeper_n 0.42 keeper_p 0.45 n5 1.45 p5x 1.00 n5x 1.00]
 if {[info exists env(MISTACK_SIZES)]} {
     set sizes [dict merge $sizes $env(MISTACK_SIZES)]
 }
-set ranges {p5 {0.45 1.00} keeper_n {0.42 0.84} keeper_p {0.45 0.84} n5 {0.50 1.00}}
+set ranges {p5 {0.45 1.00} keeper_n {0.42 0.84} keeper_p {0.45 0.84} n5 {0.50 1.45} p5x {0.45 1.00} n5x {0.50 1.00}}
 dict for {name range} $ranges {
     lassign $range low high
     set value [dict get $sizes $name]
@@ -12,17 +13,23 @@ dict for {name range} $ranges {
     }
 }
 
-lay::cell_begin mistack_dff_ds_1 28 $lay::generator_path
+set sites 36
+lay::cell_begin mistack_dff_ds_1 $sites $lay::generator_path
 lay::implants
 
-# the hvt devices are 0.45 square, because at 0.42 square the PDK's pfet_01v8_hvt stops every
-# ss transient in ngspice 45 (timestep too small)
+set logic [lay::rule logic_length]
 set keeper_length 0.42
 set hvt_length 0.45
-set n5_length [lay::rule sleep_nfet_length]
+set sleep_length [lay::rule sleep_nfet_length]
 set half_licon [expr {[lay::rule licon_size] / 2.0}]
 set to_gate [expr {$half_licon + [lay::rule licon_gate_spacing]}]
 set pad_half [expr {$half_licon + [lay::rule poly_licon_enclosure]}]
+set nlogic [lay::rule logic_nfet_width]
+set plogic [lay::rule logic_pfet_width]
+
+# the master and the retention latch carry narrow pull-ups, which halve the p junctions that leak
+# in sleep; the clock, the slave input and the output driver keep the logic width for speed
+set pnarrow 0.45
 
 # pads as close to their strips as licon.14 (n) and licon.9 (p) allow
 proc n_pad_y {width} {
@@ -41,96 +48,265 @@ proc hvt {x length row width} {
     lay::rect pfethvt [expr {$x - $length / 2.0}] $y1 [expr {$x + $length / 2.0}] $y2
 }
 
-# header side, p: VVDD | P5 (SLEEP) | VPWR, n: VVDD | N7 . N6 (VPWR) | VPWR
-set diff_end [expr {$half_licon + [lay::rule diff_licon_enclosure_end]}]
-set xa [expr {[lay::rule diff_edge_margin] + $diff_end}]
-set keeper_n [dict get $sizes keeper_n]
+# x of a column of the master strip (1) or of the strips right of the sleep switches (2)
+proc at1 {index} {expr {$index * [lay::rule column_pitch]}}
+proc at2 {index} {expr {$::core2 + $index * [lay::rule column_pitch]}}
+
+# pin centres sit on odd columns, the 0.46 um pin grid
+set switches 2.42
+set header 4.14
+set footer 6.28
+set core2 8.51
+
+set lo 0.96
+set ckp_lo 1.29
+set m_track 1.625
+set mb_track 1.955
+set ckb_hi 2.29
+set hi 2.62
+
+# master input and inverter, on the collapsing rails: mb | D x3 CK3 | VDD | mb | m
+set lay::column_base 0
+lay::strips 2 8 $nlogic $pnarrow
+lay::output 2 $nlogic $pnarrow
+lay::full_gate 3 $nlogic $pnarrow
+lay::gate_pad [at1 3] [at1 4] 1.53
+lay::split_gate 5 $lo $hi $nlogic $pnarrow
+lay::gate_pad [at1 5] [at1 5] $lo
+lay::gate_pad [at1 5] [at1 5] $hi
+lay::strap_supply 6 $nlogic $pnarrow
+lay::full_gate 7 $nlogic $pnarrow
+lay::gate_pad [at1 7] [expr {[at1 7] - 0.115}] $mb_track v
+lay::output 8 $nlogic $pnarrow
+lay::li_line 1.53 [at1 4] [at1 5]
+lay::li_line $mb_track [at1 2] [expr {[at1 7] - 0.115}]
+set mb_via [expr {[at1 5] + 0.15}]
+lay::via $mb_via $mb_track
+
+# sleep switches of the collapsing rails, p: VVDDX | P5X (SLEEP) | VPWR, n: VGNDX | N5X (SLEEPB) | VGND
+set p5x [dict get $sizes p5x]
+set n5x [dict get $sizes n5x]
+set p5x_gate [expr {$switches + $to_gate + $logic / 2.0}]
+set p5x_vpwr [expr {$p5x_gate + $logic / 2.0 + $to_gate}]
+set n5x_gate [expr {$switches + $to_gate + $sleep_length / 2.0}]
+set n5x_vgnd [expr {$n5x_gate + $sleep_length / 2.0 + $to_gate}]
+set sleep_y 2.45
+set sleepb_y 1.96
+lay::strip p $switches $p5x_vpwr $p5x
+lay::strip n $switches $n5x_vgnd $n5x
+lay::contact p $switches $p5x
+lay::contact n $switches $n5x
+lay::via $switches [lay::strap_y high]
+lay::via $switches [lay::strap_y low]
+lay::rail_contact p $p5x_vpwr $p5x
+lay::rail_contact n $n5x_vgnd $n5x
+lay::gate $p5x_gate $sleep_y [lay::gate_end p $p5x]
+hvt $p5x_gate $logic p $p5x
+lay::gate $n5x_gate [lay::gate_end n $n5x] $sleepb_y $sleep_length
+
+# header of the retained rails, p: VVDD | P5 | VPWR | P5 | VVDD | P5 | VPWR, n: VVDD | N6 (VPWR) | VPWR
 set p5 [dict get $sizes p5]
-set n7 [expr {$xa + $to_gate + $keeper_length / 2.0}]
-set n6 [expr {$n7 + $keeper_length + [lay::rule poly_spacing]}]
-set xa_end [expr {$n6 + max($keeper_length, $hvt_length) / 2.0 + $to_gate}]
-lay::strip n $xa $xa_end $keeper_n
-lay::strip p $xa $xa_end $p5
-lassign [lay::contact n $xa $keeper_n] low
-lassign [lay::contact p $xa $p5] - high
-tie $xa $low $high
-lay::via $xa [lay::strap_y high]
-lassign [lay::contact n $xa_end $keeper_n] low
-lay::contact p $xa_end $p5
-tie $xa_end $low [lay::height]
+set keeper_n [dict get $sizes keeper_n]
+set reach [expr {[lay::gate_inner p $p5] - $sleep_y}]
+lassign [lay::fingers p $header 3 $p5 $logic $reach] p5_contacts p5_gates
+set header_end [lindex $p5_contacts end]
+set n6 [expr {$header + $to_gate + $keeper_length / 2.0}]
+set n6_vpwr [expr {$n6 + $keeper_length / 2.0 + $to_gate}]
+lay::strip n $header $n6_vpwr $keeper_n
+lassign [lay::contact n $header $keeper_n] low
+lay::contact n $n6_vpwr $keeper_n
+tie $header $low [lindex [lay::licon_rows p $p5] end]
+lay::via $header [lay::strap_y high]
+lay::via [lindex $p5_contacts 2] [lay::strap_y high]
+tie [lindex $p5_contacts 1] 3.0 [lay::height]
+foreach x $p5_gates {
+    hvt $x $logic p $p5
+}
 
+# the keeper's gate and drain reach VPWR through the header's last column
 set y [n_pad_y $keeper_n]
-lay::gate $n7 [lay::gate_end n $keeper_n] $y $keeper_length
 lay::gate $n6 [lay::gate_end n $keeper_n] $y $keeper_length
-lay::rect poly [expr {$n7 - $keeper_length / 2.0}] [expr {$y - $pad_half}] [expr {$n6 + $keeper_length / 2.0}] [expr {$y + $pad_half}]
-lay::pad [expr {($n7 + $n6) / 2.0}] $y
-lay::li_line $y [expr {($n7 + $n6) / 2.0}] $xa_end
+lay::pad $n6 $y v
+lay::li_line $y $n6 $header_end
+tie $n6_vpwr 0.5 $y
+tie $header_end [expr {$y - 0.085}] [lay::height]
 
-set sleep_y 2.21
-lay::gate $n6 $sleep_y [lay::gate_end p $p5] $hvt_length
-hvt $n6 $hvt_length p $p5
-lay::pad $n6 $sleep_y v
+# SLEEP joins P5X and the three P5 fingers in one poly bar, with the pin under the middle finger
+lay::poly_bar $p5x_gate [lindex $p5_gates end] $sleep_y
+set sleep_x [lindex $p5_gates 1]
+lay::pad $sleep_x $sleep_y v
 
-# footer side, p: VGNDV | P6 . P7 (VGND) | VGND, n: VGNDV | N5 (SLEEPB) | VGND
-set xb [expr {$xa_end + 2 * $diff_end + [lay::rule diff_spacing]}]
-set keeper_p [dict get $sizes keeper_p]
+# footer of the retained rails, n: VGND | N5 | VGNDV | N5 | VGND, p: VGNDV | P6 (VGND) | VGND
 set n5 [dict get $sizes n5]
-set p6 [expr {$xb + $to_gate + $hvt_length / 2.0}]
-set p7 [expr {$p6 + $hvt_length + [lay::rule poly_spacing]}]
-set xb_end [expr {$p7 + $hvt_length / 2.0 + $to_gate}]
-set n5_x [expr {$xb_end - $to_gate - $n5_length / 2.0}]
-lay::strip p $xb $xb_end $keeper_p
-lay::strip n $xb $xb_end $n5
-lassign [lay::contact n $xb $n5] low
-lassign [lay::contact p $xb $keeper_p] - high
-tie $xb $low $high
-lay::via $xb [lay::strap_y low]
-lay::contact n $xb_end $n5
-lassign [lay::contact p $xb_end $keeper_p] - high
-tie $xb_end 0 $high
+set keeper_p [dict get $sizes keeper_p]
+lassign [lay::fingers n $footer 2 $n5 $sleep_length] n5_contacts n5_gates
+set vgndv_x [lindex $n5_contacts 1]
+set p6 [expr {$vgndv_x + $to_gate + $hvt_length / 2.0}]
+set p6_vgnd [expr {$p6 + $hvt_length / 2.0 + $to_gate}]
+lay::strip p $vgndv_x $p6_vgnd $keeper_p
+lassign [lay::contact p $vgndv_x $keeper_p] - high
+lassign [lay::contact p $p6_vgnd $keeper_p] - vgnd_high
+tie $vgndv_x 0.6 $high
+lay::via $vgndv_x [lay::strap_y low]
+tie [lindex $n5_contacts 0] 0 1.0
+tie [lindex $n5_contacts 2] 0 1.0
+tie $p6_vgnd 0 $vgnd_high
+hvt $p6 $hvt_length p $keeper_p
 
 set y [p_pad_y $keeper_p]
 lay::gate $p6 $y [lay::gate_end p $keeper_p] $hvt_length
-lay::gate $p7 $y [lay::gate_end p $keeper_p] $hvt_length
-hvt $p6 $hvt_length p $keeper_p
-hvt $p7 $hvt_length p $keeper_p
-lay::rect poly [expr {$p6 - $hvt_length / 2.0}] [expr {$y - $pad_half}] [expr {$p7 + $hvt_length / 2.0}] [expr {$y + $pad_half}]
-lay::pad [expr {($p6 + $p7) / 2.0}] $y
-lay::li_line $y [expr {($p6 + $p7) / 2.0}] $xb_end
+lay::pad $p6 $y v
+lay::li_line $y $p6 $p6_vgnd
 
-# the SLEEPB pin runs up from its pad to a routing track
-set y [n_pad_y $n5]
-lay::gate $n5_x [lay::gate_end n $n5] $y $n5_length
-lay::pad $n5_x $y v
-lay::li_riser $n5_x $y 1.53
-
-# one hvtp block over both p strips of the sleep devices, up to the VPWR edge, so that a row
-# above at any offset, or a flipped neighbour, merges with it instead of leaving a gap under hvtp.2
-set enclose [lay::rule nwell_pdiff_enclosure]
-set bottom [expr {[lay::rule pdiff_top] - max($p5, $keeper_p) - $enclose}]
-lay::hint HVTP 0 $bottom [expr {$xb_end + 0.145 + $enclose}] [lay::height]
-
-# core and its straps; an even column base keeps the core's pins on the li1 grid
-set base 16
-if {[lay::col [expr {2 + $base}]] - $diff_end - ($xb_end + $diff_end) < [lay::rule diff_spacing] - 1e-9} {
-    error "the core at column base $base overlaps the footer side"
+# SLEEPB joins N5X and both N5 fingers in a poly bar above the n strips; its pin, over the first
+# N5 finger, rides up to the height of SLEEP's, where the router can land
+foreach x $n5_gates {
+    lay::gate $x [lay::gate_inner n $n5] $sleepb_y $sleep_length
 }
-flop::core $base lay::strap_supply
-lay::strap high $xa [lay::col [expr {36 + $base}]]
-lay::strap low $xb [lay::col [expr {36 + $base}]]
+lay::rect poly [expr {$n5x_gate - $sleep_length / 2.0}] [expr {$sleepb_y - $pad_half}] [expr {[lindex $n5_gates end] + $sleep_length / 2.0}] [expr {$sleepb_y + $pad_half}]
+set sleepb_x [lindex $n5_gates 0]
+lay::pad $sleepb_x $sleepb_y v
+lay::li_riser $sleepb_x $sleepb_y 2.40
+
+# clock inverter (svt) and the forced-stack clock buffer, retained: ckb | CLK | VDD . ckb x2 ckb | ckp
+set lay::column_base [expr {round($core2 / [lay::rule column_pitch])}]
+lay::strips 0 7
+lay::output 0
+lay::full_gate 1
+lay::gate_pad [at2 1] [at2 2] $ckp_lo
+lay::strap_supply 2
+lay::full_gate 4
+lay::full_gate 6
+lay::gate_pad [at2 4] [at2 3] $ckb_hi
+lay::poly_bar [at2 3] [at2 6] $ckb_hi
+lay::output 7
+foreach k {4 6} {
+    hvt [at2 $k] $logic p $plogic
+}
+
+# master feedback, slave input, slave feedback and the forced-stack slave inverter, retained:
+# mb | m x5 CK5 | VDD | CK6 x6 m | sb | s x8 CK8 | VDD | sb x7 sb | s
+# the slave input alone keeps the logic p width; its strip steps out clear of the next gates
+# and its end columns take their licons in the narrow part
+lay::strips 10 26 $nlogic $pnarrow
+set step [expr {$logic / 2.0 + [lay::rule poly_diff_spacing]}]
+lassign [lay::strip_span p $plogic] wide_bottom
+lay::rect pdiff [expr {[at2 14] - 0.23 + $step}] $wide_bottom [expr {[at2 18] + 0.23 - $step}] [lay::rule pdiff_top]
+lay::output 10 $nlogic $pnarrow
+lay::full_gate 11 $nlogic $pnarrow
+lay::gate_pad [at2 11] [at2 12] $m_track
+lay::split_gate 13 $lo $hi $nlogic $pnarrow
+lay::strap_supply 14 $nlogic $pnarrow
+lay::split_gate 15 $lo $hi $nlogic $plogic
+lay::gate_pad [at2 13] [at2 15] $lo
+lay::gate_pad [at2 13] [at2 15] $hi
+lay::li_riser [at2 14] $lo $ckp_lo
+lay::li_riser [at2 14] $hi $ckb_hi
+lay::full_gate 17 $nlogic $plogic
+lay::gate_pad [at2 17] [expr {[at2 17] - 0.115}] $m_track v
+lay::output 18 $nlogic $pnarrow
+lay::full_gate 19 $nlogic $pnarrow
+lay::gate_pad [at2 19] [expr {[at2 19] + 0.115}] 1.50 v
+lay::split_gate 21 $lo $hi $nlogic $pnarrow
+lay::gate_pad [at2 21] [at2 21] $lo
+lay::gate_pad [at2 21] [at2 21] $hi
+lay::strap_supply 22 $nlogic $pnarrow
+lay::full_gate 23 $nlogic $pnarrow
+lay::full_gate 25 $nlogic $pnarrow
+lay::gate_pad [at2 23] [expr {[at2 23] - 0.115}] 2.12 v
+lay::poly_bar [at2 23] [at2 25] 2.12
+lay::output 26 $nlogic $pnarrow
+lay::li_line 1.50 [expr {[at2 19] + 0.115}] [at2 26]
+lay::li_line 2.12 [at2 18] [expr {[at2 23] - 0.115}]
+foreach k {11 13 19 21 23 25} {
+    hvt [at2 $k] $logic p $pnarrow
+}
+foreach k {15 17} {
+    hvt [at2 $k] $logic p $plogic
+}
+
+# output driver, retained: a forced-stack pull-up over one n device, VDD | sb x9 sb | Q over
+# VDD | sb | Q
+lay::strip n [at2 29] [at2 31] $nlogic
+lay::strip p [at2 29] [at2 33] $plogic
+lay::strap_supply 29
+lay::full_gate 30
+lay::gate [at2 32] [expr {$ckb_hi - 0.11}] [lay::gate_end p $plogic]
+lay::gate_pad [at2 30] [at2 29] $ckb_hi
+lay::poly_bar [at2 29] [at2 32] $ckb_hi
+lay::contact n [at2 31] $nlogic
+lassign [lay::contact p [at2 33] $plogic] - q_top
+tie [at2 31] 0.4 1.0
+lay::li_line 1.0 [at2 31] [at2 33]
+lay::rect locali [expr {[at2 33] - 0.085}] 1.0 [expr {[at2 33] + 0.315}] $q_top
+foreach k {30 32} {
+    hvt [at2 $k] $logic p $plogic
+}
+
+# met1 tracks with their contacts; ckb dips under the clock inverter, so that a via to the CLK
+# pin fits between it and m, and ckp hops over the SLEEP and SLEEPB pins for the same reason
+set dip 0.82
+set pin_y 2.40
+set hop 2.78
+set hop_left [expr {$sleep_x - 0.45}]
+set hop_right [expr {$sleepb_x + 0.45}]
+lay::m1_line $dip [at2 0] [at2 4]
+lay::wire metal1 [at2 0] $dip [at2 0] $lo
+lay::wire metal1 [at2 4] $dip [at2 4] $lo
+foreach {y x1 x2} [list \
+        $lo [at1 5] [at2 0] \
+        $lo [at2 4] [at2 21] \
+        $ckp_lo [at2 7] [at2 14] \
+        $m_track [at1 8] [expr {[at2 17] - 0.115}] \
+        $mb_track $mb_via [at2 10] \
+        $ckb_hi [at2 0] [at2 14] \
+        $ckb_hi [at2 18] [at2 29] \
+        $hi [at1 5] $hop_left \
+        $hop $hop_left $hop_right \
+        $hi $hop_right [at2 21]] {
+    lay::m1_line $y $x1 $x2
+}
+lay::wire metal1 $hop_left $hi $hop_left $hop
+lay::wire metal1 $hop_right $hi $hop_right $hop
+foreach {x y} [list \
+        [at1 5] $lo [at2 0] $lo [at2 21] $lo \
+        [at2 7] $ckp_lo [at2 14] $ckp_lo \
+        [at1 8] $m_track [at2 12] $m_track [expr {[at2 17] - 0.115}] $m_track \
+        [at2 10] $mb_track \
+        [at2 0] $ckb_hi [at2 3] $ckb_hi [at2 14] $ckb_hi \
+        [at2 18] $ckb_hi [at2 29] $ckb_hi \
+        [at1 5] $hi [at2 7] $hi [at2 21] $hi] {
+    lay::via $x $y
+}
+
+# straps: the collapsing rails run from the master to their switches, the retained rails from
+# their switches to the output driver
+lay::strap high [at1 6] $switches
+lay::strap low [at1 6] $switches
+lay::strap high $header [at2 29]
+lay::strap low $vgndv_x [at2 29]
+
+# one hvtp block from the sleep switches to just short of the clock inverter's svt pfet, and one
+# from the clock buffer to the right edge; both reach the VPWR edge, so that abutted and flipped
+# neighbours merge with them
+set enclose [lay::rule nwell_pdiff_enclosure]
+set bottom [expr {[lay::rule pdiff_top] - max($p5x, $p5, $keeper_p, $plogic) - $enclose}]
+lay::hint HVTP [expr {$p5x_gate - $logic / 2.0 - $enclose}] $bottom [expr {[at2 1] - $logic / 2.0 - $enclose}] [lay::height]
+lay::hint HVTP [expr {[at2 4] - $logic / 2.0 - $enclose}] $bottom [expr {$sites * [lay::rule site_width]}] [lay::height]
 
 # pins, in the symbol's order
-flop::pin CLK input
-flop::pin D input
-lay::pin SLEEP locali [expr {$n6 - 0.085}] [expr {$sleep_y - 0.085}] [expr {$n6 + 0.085}] [expr {$sleep_y + 0.085}] input signal
-lay::pin SLEEPB locali [expr {$n5_x - 0.085}] 1.445 [expr {$n5_x + 0.085}] 1.615 input signal
-flop::pin Q output
+set half_li 0.085
+lay::pin CLK locali [expr {[at2 2] - $half_li}] [expr {$ckp_lo - $half_li}] [expr {[at2 2] + $half_li}] [expr {$ckp_lo + $half_li}] input signal
+lay::pin D locali [expr {[at1 5] - $half_li}] 1.445 [expr {[at1 5] + $half_li}] 1.615 input signal
+lay::pin SLEEP locali [expr {$sleep_x - $half_li}] [expr {$pin_y - $half_li}] [expr {$sleep_x + $half_li}] [expr {$pin_y + $half_li}] input signal
+lay::pin SLEEPB locali [expr {$sleepb_x - $half_li}] [expr {$pin_y - $half_li}] [expr {$sleepb_x + $half_li}] [expr {$pin_y + $half_li}] input signal
+lay::pin Q locali [expr {[at2 33] + 0.145}] 1.445 [expr {[at2 33] + 0.315}] 1.615 output signal
 lay::supply_ports
 
 # internal rails, labelled for probes
-lay::box_um [expr {$xa - 0.085}] 1.5 [expr {$xa + 0.085}] 1.7
-label VVDD FreeSans 0.1um 0 0 0 c locali
-lay::box_um [expr {$xb - 0.085}] 1.5 [expr {$xb + 0.085}] 1.7
-label VGNDV FreeSans 0.1um 0 0 0 c locali
+foreach {name x y} [list VVDD $header 1.5 VGNDV $vgndv_x 1.3 VVDDX $switches 3.2 VGNDX $switches 0.8] {
+    lay::box_um [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    label $name FreeSans 0.1um 0 0 0 c locali
+}
 
 lay::cell_end $outdir

@@ -9,7 +9,6 @@ set corner {name tt_025C_1v80 process tt temp 25 vdd 1.8}
 set benches {
     retention {bench/retention.sp retention.raw tests/cases/retention/tt.txt}
     penalty {bench/penalty.sp penalty.raw tests/cases/penalty/tt.txt}
-    sleepleak {bench/sleepleak.sp raw.txt tests/cases/sleepleak/raw.txt}
 }
 
 # broken copies of a tt file for the posts' error tests, by record and damage

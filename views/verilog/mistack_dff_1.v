@@ -18,7 +18,7 @@ module mistack_dff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.273543, 0.229748);
         $setup(D, posedge CLK, 0.113302);
-        $hold(posedge CLK, D, 0.00543866);
+        $hold(posedge CLK, D, 0.00570664);
         $width(posedge CLK, 0.16);
         $width(negedge CLK, 0.287323);
     endspecify

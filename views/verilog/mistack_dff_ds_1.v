@@ -26,11 +26,11 @@ module mistack_dff_ds_1 (
         Q <= 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.562978, 0.497658);
-        $setup(D, posedge CLK, 0.949252);
-        $hold(posedge CLK, D, 0.119185);
-        $width(posedge CLK, 0.484299);
-        $width(negedge CLK, 1.83365);
+        (posedge CLK => (Q +: D)) = (0.55259, 0.372277);
+        $setup(D, posedge CLK, 0.333893);
+        $hold(posedge CLK, D, -0.0314124);
+        $width(posedge CLK, 0.35);
+        $width(negedge CLK, 0.673992);
         $recovery(negedge SLEEP, posedge CLK, 0, notifier);
     endspecify
 

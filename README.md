@@ -6,10 +6,10 @@ plain flop's leakage, using the forced-stack, sleepy-stack and dual-stack techni
 is drawn by the project's own Magic generators and checked against its xschem schematic.
 
 The testbenches compare the dual-stack flop with the project's own plain flop `mistack_dff_1`
-in sleep leakage, CLK-to-Q, clock energy and CLK capacitance. The PDK's
-sky130_fd_sc_hd__dfxtp_1 serves so far only as a check of the leakage deck against the PDK's
-Liberty. A datasheet that sets each flop beside the PDK's flop in area, delay, energy and
-leakage is not written yet and stands in `signoff/pending`.
+in CLK-to-Q, clock energy and CLK capacitance, and its sleep power with the PDK's
+sky130_fd_sc_hd__dfxtp_1 awake with its clock stopped, both extracted by `signoff extract` and
+simulated in the same testbench. A datasheet that sets each flop beside the PDK's flop in area,
+delay, energy and leakage is not written yet and stands in `signoff/pending`.
 
 ## Cells
 
@@ -33,7 +33,7 @@ leakage is not written yet and stands in `signoff/pending`.
 | D | input | data; may toggle in sleep |
 | SLEEP | input | 1 in sleep |
 | SLEEPB | input | complement of SLEEP in every legal state, from the sleep tree |
-| Q | output | stored value; in sleep at a reduced swing |
+| Q | output | stored value; in sleep it follows the virtual rails (a stored 0 up to about 0.35 V at tt) |
 | VPWR, VGND | supply | rails |
 | VPB, VNB | body | nwell and substrate, tied by `mistack_tap_1` |
 
@@ -43,7 +43,7 @@ check whose violation makes Q unknown. At both corners every tried time captures
 the search's floor of 0 ns (`recovery_floor` in the rule table), and a clock edge may come together
 with the later of the two wake edges.
 
-A sleeping retention flop holds Q at a reduced swing, so only another retention flop's D or the
+A sleeping retention flop holds Q between its virtual rails, short of the real ones, so only another retention flop's D or the
 isolation cell's A may read it. `block/check.tcl` enforces this on a block netlist.
 
 ## Characterisation
@@ -70,9 +70,9 @@ includes the kit's `libs.tech/combined/sky130.lib.spice` at the corner and sets 
   less than 0.2375 (0.95/4) of the sweep's bracket.
 - minimum CLK pulse widths, by the same search.
 - the wake recovery time of the dual-stack flop: two flops in a chain storing different values
-  start from a settled sleep (an operating point with node sets on their storage nodes and virtual
-  rails), SLEEP falls with SLEEPB aligned or 2 ns late, and CLK rises a time t after the later of
-  the two edges. The capture works when, 5 ns after the edge, the first flop's Q is within 10% of
+  start awake (an operating point with node sets on their storage nodes and virtual rails), sleep
+  for 1 ms, then SLEEP falls with SLEEPB aligned or 2 ns late, and CLK rises a time t after the later
+  of the two edges. The capture works when, 5 ns after the edge, the first flop's Q is within 10% of
   the new D's rail and the second's within 10% of the first flop's old value. The value is the
   greatest over both stored values and both SLEEPB orders of the least t that works, found by the
   same sweep and steps in the constraint sessions, or the floor where every tried t works. The
@@ -82,7 +82,9 @@ includes the kit's `libs.tech/combined/sky130.lib.spice` at the corner and sets 
 - input capacitance from the charge a pin takes over a swing.
 - leakage from DC operating points of every input and stored state, each checked to have kept its
   stored value. The dual-stack flop's sleep states are rows of `leakage_power` with `when` on SLEEP,
-  SLEEPB, D and Q.
+  SLEEPB, D and Q. An operating point of the sleeping flop does not converge from node sets, so its
+  states start awake, go to sleep after 10 ns and are read at the end of a 20 s transient with a
+  largest step of 10 ms; its master is not checked asleep, because it collapses.
 
 `build/char/counts.tsv` logs the ngspice starts and transients of every job, and the run fails above 6
 starts for a cell and corner.
@@ -96,6 +98,8 @@ project's tests check these against decks of their own or hand calculations at o
 | `tests/char_energy.test` | every internal energy entry of dff_1, dff_ds_1 and inv_1 at tt, at the smallest and largest slew, against one edge a run |
 | `tests/char_constraints.test` | setup and hold of both flops at tt at CLK slew 0.5 ns and D slew 0.01 ns: the table value must pass and one search step past it must fail |
 | `tests/char_figures.test` | the minimum pulse widths of dff_1, and the SLEEP and SLEEPB capacitance against a hand-calculation bound evaluated on the extracted netlist |
+| `tests/sleepleak.test` | the kit flop's awake power in one state from the sleepleak testbench against the characteriser's leakage deck on the same netlist |
+| `tests/mismatch.test` | the mismatch testbench's figures just past their limits, and its missing and garbled records |
 | `tests/char_leakage.test` | the sleep rows of the dual-stack flop against the sleepleak testbench, and the leakage deck on the kit's sky130_fd_sc_hd__dfxtp_1 against the kit's Liberty |
 | `tests/specify.test` | which Liberty entry each specify value of the Verilog views is: a delay is the tt entry at the smallest slew and load, a setup or hold the greater of its rise and fall entries there, a width the minimum pulse width |
 | `tests/char_recovery.test` | the capture of two chained flops at tt at the Liberty recovery time, in a deck of its own |
@@ -103,7 +107,17 @@ project's tests check these against decks of their own or hand calculations at o
 | `tests/bench_figures.test` | the clock energy ratio, the held-Q disturbance and the retention figures of the testbenches against decks of their own |
 
 The testbenches run on the extracted netlists at tt_025C_1v80 and ss_100C_1v60 and print the figures
-that the locked specification rows and the rows of `signoff/mistack.toml` judge. The retention
+that the locked specification rows and the rows of `signoff/mistack.toml` judge. The sleepleak
+testbench is a command (`tclsh bench/sleepleak.tcl run`): it writes each (Q, D) state awake, puts the
+flop to sleep for 200 ms in a transient and takes the power of every source at its end, for
+dff_ds_1 asleep (D ideal and from a second sleeping flop), dff_1 awake and the kit's dfxtp_1 awake,
+the latter two with CLK low and from `build/extracted`. It also gives the power of every device of the
+sleeping flop, grouped into master, clock, slave, output driver, keepers and sleep devices, and fails
+when the groups miss the total by more than 1% or a node still moves by more than 10 uV over the
+last 10 ms. An operating point from node sets alone lands on a metastable point of this flop.
+The mismatch testbench (`bench/mismatch.sp`) runs the aligned sleep of the retention testbench for
+both stored values in a 500 us sleep, and signoff runs it with 30 mismatch samples at both corners;
+every sample must hold its value at the wake time. The retention
 testbench is a command (`tclsh bench/retention.tcl run`), because it reads the wake recovery time of
 its corner from the Liberty. It runs three decks from `bench/retention.sp`: the sleep cases at the
 bench's step, each ending with a capture by two chained flops at the recovery time; the same cases
@@ -111,7 +125,7 @@ at a tenth of the step, without the chain; and, for each stored value, a case in
 50 MHz for 6000 periods, until the rails' level averaged over 1 us blocks drifts no more than the
 settled row allows, then stops before the settled window. `signoff sim signoff/mistack.toml
 retention` took 458 s at tt and 472 s at ss on one core. The sizing of the dual-stack flop and its derivation from the
-thesis are in `doc/sizing.rst`.
+thesis are in `doc/sizing.rst`, and the study that chose them in `doc/sleep_study.rst`.
 
 The row is 4.08 um high (12 tracks of 0.34 um) on the site `mistack_site` (0.46 um wide). Row
 cells are tapless, so a block places `mistack_tap_1` within 15 um of every cell along each well.
@@ -130,7 +144,8 @@ built yet is listed in `signoff/pending`.
 | `views/` | generated views, committed: CDL, .mag, LEF, Liberty, Verilog |
 | `block/` | the shift32 test block: netlist generator, OpenROAD flow, Magic GDS step, netlist check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `bench/` | ngspice testbenches (retention, sleep leakage, active-mode penalty) and their post scripts |
+| `bench/` | ngspice testbenches (retention, sleep leakage, active-mode penalty, retention under mismatch) and their post scripts |
+| `study/` | the sleep study's candidate netlists and the script that runs the testbenches on them |
 | `doc/` | design review, sizing of the dual-stack flop |
 | `tests/` | tcltest suite |
 
