@@ -10,10 +10,9 @@ rails hold the stored value through sleep. The master's input stage and inverter
 and VGNDX, behind the sleep switches P5X and N5X with no keeper, and collapse in sleep, so that a D
 toggling in sleep moves no charge on the retained rails.
 
-Every pull-up on the retained rails but the clock inverter's is a ``pfet_01v8_hvt`` in a stack: the
-clocked stages are stacks already, and the clock buffer, the slave inverter and the output driver's
-pull-up are forced stacks of two devices (section 3.1.1.3 of the thesis). The clock inverter keeps a
-``pfet_01v8``, because it is on through sleep, when CLK is low, and the collapsing master keeps the
+Every pull-up on the retained rails is a ``pfet_01v8_hvt`` in a stack: the clocked stages are stacks
+already, and the clock inverter, the clock buffer, the slave inverter and the output driver have
+forced-stack pull-ups of two devices (section 3.1.1.3 of the thesis). The collapsing master keeps the
 logic devices.
 
 The sleep study (``doc/sleep_study.rst``) found where the release 1 cell's sleep current went and why
@@ -32,9 +31,9 @@ Sizing table
      - Model
      - W (um)
      - L (um)
-   * - MP1
-     - clock inverter pull-up
-     - sky130_fd_pr__pfet_01v8
+   * - MP1A, MP1B
+     - clock inverter, forced-stack pull-up
+     - sky130_fd_pr__pfet_01v8_hvt
      - 0.90
      - 0.15
    * - MP2A, MP2B
@@ -117,6 +116,11 @@ it in five ways.
   a toggling D drove both rails to the keepers' levels. The master's input stage and inverter
   therefore collapse behind P5X and N5X, and only the gates of the retained master feedback and slave
   input see the master's node m.
+- The clock inverter's pull-up is on through sleep, since CLK is low, so its threshold does not
+  matter for the sleep current. It is an hvt forced stack all the same, so that one hvtp block,
+  from the master to the right edge, covers every pull-up but the master's: an hvtp gap around a
+  lone svt device in the middle of the cell gave hvtp width and spacing errors where rows of the
+  cell abut with flips and offsets.
 - At ss 100 C the reverse-biased junctions of the nodes dominate once the channels are cut: a p drain
   of 0.90 um at a low node leaks about 2 pA, whatever the reverse voltage above 0.1 V. The master and
   latch pull-ups are therefore 0.45 um. The clock buffer, the slave input and the output driver keep

@@ -86,9 +86,9 @@ Candidates
    * - release 1, thesis sizing
      - drawn, 28 sites
      - 0.376 / 6.31
-     - 0.0038 / 0.0325 (1)
+     - 0.004 / 0.033
      - 30 / 16
-     - 1.36 / 2.30 (2)
+     - 1.36 / 2.30
      - 2.16 / 2.33
    * - release 1
      - schematic
@@ -135,19 +135,19 @@ Candidates
    * - hvt stacks, master retained
      - schematic
      - 0.0786 / 0.0924
-     - RETAINED_MARGIN
+     - -0.069 / 0.040
      - 30 / 30
-     - RETAINED_WAKE
+     - 0.14 / 0.06
      - 1.70 / 1.76
    * - hvt stacks, master collapsing
      - schematic
      - 0.0910 / 0.0867
-     - SPLIT_MARGIN
+     - 0.414 / 0.422
      - 30 / 30
-     - SPLIT_WAKE
+     - 0.04 / 0.05
      - 2.07 / 2.10
    * - hvt stacks, master collapsing (chosen)
-     - drawn, 36 sites
+     - drawn, 37 sites
      - CHOSEN_SLEEP
      - CHOSEN_MARGIN
      - CHOSEN_MISMATCH
@@ -155,26 +155,23 @@ Candidates
      - CHOSEN_TCQ
    * - the chosen cell, header always on, no header keeper
      - drawn, varied
-     - NOHEADER_SLEEP
+     - 0.043 / 1.11
      - not run
      - not run
      - not run
-     - NOHEADER_TCQ
+     - 2.01 / 2.07
    * - the chosen cell, footer always on, no footer keeper
      - drawn, varied
-     - NOFOOTER_SLEEP
+     - 0.125 / 1.11
      - not run
      - not run
      - not run
-     - NOFOOTER_TCQ
-
-(1) From the CI run of commit 1ecfaa0 at reltol 1e-4; the study's own retention run of the release 1
-extraction failed, because ``build/char`` was being rebuilt while it ran. (2) From the same CI run.
+     - 2.01 / 2.07
 
 The margin is the least distance of Q from mid-supply on its own side, from sleep entry to the wake
 time, over every case of the retention testbench, D still and toggling. "Lost" marks a sleepleak run
 in which a state lost its value, and "none" a wake in which Q never came within 10% of its rail. The
-area of a schematic candidate is not known; the drawn cells are 28 and 36 sites of the 0.46 um by
+area of a schematic candidate is not known; the drawn cells are 28 and 37 sites of the 0.46 um by
 4.08 um site.
 
 Every single-threshold candidate stays several times above the kit at ss. Longer or deeper keepers
@@ -206,9 +203,9 @@ It still draws CHOSEN_SS times the kit flop at ss 100 C, so the specification ro
 stays open for that corner. What remains at ss is almost all junction leakage: the keepers' four
 ends, reverse-biased by the whole supply in sleep, the collapsing master's six devices, and the p
 drains of the wide clock buffer and output driver. The variants of the drawn cell show the next step:
-with the header always on and its keeper gone the cell reads NOHEADER_SS of the kit at ss, with the
-footer always on and its keeper gone NOFOOTER_SS, but the footer is what holds the sleep current at
-tt to a few percent of the kit (NOFOOTER_TT without it). The study would next drop the header side,
+with the header always on and its keeper gone the cell reads 1.11 of the kit at ss, with the
+footer always on and its keeper gone 1.11, but the footer is what holds the sleep current at
+tt to a few percent of the kit (0.125 without it). The study would next drop the header side,
 whose keeper saves nothing once every pull-up on the retained rails is an hvt stack, draw the
 collapsing master with the fewest junctions, and narrow the clock buffer and output driver where
 CLK-to-Q allows.

@@ -15,16 +15,21 @@ T {slave feedback} 1620 -500 0 0 0.3 0.3 {}
 T {output driver} 1860 -500 0 0 0.3 0.3 {}
 T {sleep switches of the retained rails} -640 -660 0 0 0.3 0.3 {}
 T {sleep switches of the collapsing rails} -1240 -660 0 0 0.3 0.3 {}
-N 20 -420 20 -290 {lab=VVDD}
+N 20 -420 20 -390 {lab=VVDD}
 N 20 -110 20 20 {lab=VGNDV}
+N 20 -360 40 -360 {lab=VPB}
 N 20 -260 40 -260 {lab=VPB}
 N 20 -140 40 -140 {lab=VNB}
+N 20 -330 20 -310 {lab=x1}
+N 20 -310 20 -290 {lab=x1}
+N 20 -310 60 -310 {lab=x1}
 N -20 -260 -20 -200 {lab=CLK}
 N -20 -200 -20 -140 {lab=CLK}
 N -60 -200 -20 -200 {lab=CLK}
 N 20 -230 20 -200 {lab=ckb}
 N 20 -200 20 -170 {lab=ckb}
 N 20 -200 60 -200 {lab=ckb}
+N -60 -360 -20 -360 {lab=CLK}
 N 260 -420 260 -390 {lab=VVDD}
 N 260 -10 260 20 {lab=VGNDV}
 N 260 -360 280 -360 {lab=VPB}
@@ -235,12 +240,20 @@ C {devices/iopin.sym} -760 -580 0 1 {name=p6 lab=VPWR}
 C {devices/iopin.sym} -760 180 0 1 {name=p7 lab=VGND}
 C {devices/iopin.sym} -760 -660 0 1 {name=p8 lab=VPB}
 C {devices/iopin.sym} -760 260 0 1 {name=p9 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -360 0 0 {name=MP1A
 L=0.15
 W=0.9
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -260 0 0 {name=MP1B
+L=0.15
+W=0.9
+nf=1
+mult=1
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MN1
@@ -251,9 +264,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 -260 0 1 {name=l1 lab=VPB}
-C {devices/lab_pin.sym} 40 -140 0 1 {name=l2 lab=VNB}
-C {devices/lab_pin.sym} 60 -200 0 1 {name=l3 lab=ckb}
+C {devices/lab_pin.sym} 40 -360 0 1 {name=l1 lab=VPB}
+C {devices/lab_pin.sym} 40 -260 0 1 {name=l2 lab=VPB}
+C {devices/lab_pin.sym} 40 -140 0 1 {name=l3 lab=VNB}
+C {devices/lab_pin.sym} 60 -310 0 1 {name=l4 lab=x1}
+C {devices/lab_pin.sym} 60 -200 0 1 {name=l5 lab=ckb}
+C {devices/lab_pin.sym} -60 -360 0 0 {name=l6 lab=CLK}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 -360 0 0 {name=MP2A
 L=0.15
 W=0.9
@@ -286,16 +302,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -360 0 1 {name=l4 lab=VPB}
-C {devices/lab_pin.sym} 280 -260 0 1 {name=l5 lab=VPB}
-C {devices/lab_pin.sym} 280 -140 0 1 {name=l6 lab=VNB}
-C {devices/lab_pin.sym} 280 -40 0 1 {name=l7 lab=VNB}
-C {devices/lab_pin.sym} 300 -310 0 1 {name=l8 lab=x2}
-C {devices/lab_pin.sym} 300 -90 0 1 {name=l9 lab=y2}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l10 lab=ckb}
-C {devices/lab_pin.sym} 300 -200 0 1 {name=l11 lab=ckp}
-C {devices/lab_pin.sym} 180 -360 0 0 {name=l12 lab=ckb}
-C {devices/lab_pin.sym} 180 -40 0 0 {name=l13 lab=ckb}
+C {devices/lab_pin.sym} 280 -360 0 1 {name=l7 lab=VPB}
+C {devices/lab_pin.sym} 280 -260 0 1 {name=l8 lab=VPB}
+C {devices/lab_pin.sym} 280 -140 0 1 {name=l9 lab=VNB}
+C {devices/lab_pin.sym} 280 -40 0 1 {name=l10 lab=VNB}
+C {devices/lab_pin.sym} 300 -310 0 1 {name=l11 lab=x2}
+C {devices/lab_pin.sym} 300 -90 0 1 {name=l12 lab=y2}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l13 lab=ckb}
+C {devices/lab_pin.sym} 300 -200 0 1 {name=l14 lab=ckp}
+C {devices/lab_pin.sym} 180 -360 0 0 {name=l15 lab=ckb}
+C {devices/lab_pin.sym} 180 -40 0 0 {name=l16 lab=ckb}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -360 0 0 {name=MP3A
 L=0.15
 W=0.45
@@ -328,15 +344,15 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -360 0 1 {name=l14 lab=VPB}
-C {devices/lab_pin.sym} 520 -260 0 1 {name=l15 lab=VPB}
-C {devices/lab_pin.sym} 520 -140 0 1 {name=l16 lab=VNB}
-C {devices/lab_pin.sym} 520 -40 0 1 {name=l17 lab=VNB}
-C {devices/lab_pin.sym} 540 -310 0 1 {name=l18 lab=x3}
-C {devices/lab_pin.sym} 540 -90 0 1 {name=l19 lab=y3}
-C {devices/lab_pin.sym} 540 -200 0 1 {name=l20 lab=mb}
-C {devices/lab_pin.sym} 420 -360 0 0 {name=l21 lab=ckp}
-C {devices/lab_pin.sym} 420 -40 0 0 {name=l22 lab=ckb}
+C {devices/lab_pin.sym} 520 -360 0 1 {name=l17 lab=VPB}
+C {devices/lab_pin.sym} 520 -260 0 1 {name=l18 lab=VPB}
+C {devices/lab_pin.sym} 520 -140 0 1 {name=l19 lab=VNB}
+C {devices/lab_pin.sym} 520 -40 0 1 {name=l20 lab=VNB}
+C {devices/lab_pin.sym} 540 -310 0 1 {name=l21 lab=x3}
+C {devices/lab_pin.sym} 540 -90 0 1 {name=l22 lab=y3}
+C {devices/lab_pin.sym} 540 -200 0 1 {name=l23 lab=mb}
+C {devices/lab_pin.sym} 420 -360 0 0 {name=l24 lab=ckp}
+C {devices/lab_pin.sym} 420 -40 0 0 {name=l25 lab=ckb}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -260 0 0 {name=MP4
 L=0.15
 W=0.45
@@ -353,10 +369,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 -260 0 1 {name=l23 lab=VPB}
-C {devices/lab_pin.sym} 760 -140 0 1 {name=l24 lab=VNB}
-C {devices/lab_pin.sym} 660 -200 0 0 {name=l25 lab=mb}
-C {devices/lab_pin.sym} 780 -200 0 1 {name=l26 lab=m}
+C {devices/lab_pin.sym} 760 -260 0 1 {name=l26 lab=VPB}
+C {devices/lab_pin.sym} 760 -140 0 1 {name=l27 lab=VNB}
+C {devices/lab_pin.sym} 660 -200 0 0 {name=l28 lab=mb}
+C {devices/lab_pin.sym} 780 -200 0 1 {name=l29 lab=m}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 -360 0 0 {name=MP5A
 L=0.15
 W=0.45
@@ -389,16 +405,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 -360 0 1 {name=l27 lab=VPB}
-C {devices/lab_pin.sym} 1000 -260 0 1 {name=l28 lab=VPB}
-C {devices/lab_pin.sym} 1000 -140 0 1 {name=l29 lab=VNB}
-C {devices/lab_pin.sym} 1000 -40 0 1 {name=l30 lab=VNB}
-C {devices/lab_pin.sym} 1020 -310 0 1 {name=l31 lab=x5}
-C {devices/lab_pin.sym} 1020 -90 0 1 {name=l32 lab=y5}
-C {devices/lab_pin.sym} 900 -200 0 0 {name=l33 lab=m}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l34 lab=mb}
-C {devices/lab_pin.sym} 900 -360 0 0 {name=l35 lab=ckb}
-C {devices/lab_pin.sym} 900 -40 0 0 {name=l36 lab=ckp}
+C {devices/lab_pin.sym} 1000 -360 0 1 {name=l30 lab=VPB}
+C {devices/lab_pin.sym} 1000 -260 0 1 {name=l31 lab=VPB}
+C {devices/lab_pin.sym} 1000 -140 0 1 {name=l32 lab=VNB}
+C {devices/lab_pin.sym} 1000 -40 0 1 {name=l33 lab=VNB}
+C {devices/lab_pin.sym} 1020 -310 0 1 {name=l34 lab=x5}
+C {devices/lab_pin.sym} 1020 -90 0 1 {name=l35 lab=y5}
+C {devices/lab_pin.sym} 900 -200 0 0 {name=l36 lab=m}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l37 lab=mb}
+C {devices/lab_pin.sym} 900 -360 0 0 {name=l38 lab=ckb}
+C {devices/lab_pin.sym} 900 -40 0 0 {name=l39 lab=ckp}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -360 0 0 {name=MP6A
 L=0.15
 W=0.9
@@ -431,16 +447,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1240 -360 0 1 {name=l37 lab=VPB}
-C {devices/lab_pin.sym} 1240 -260 0 1 {name=l38 lab=VPB}
-C {devices/lab_pin.sym} 1240 -140 0 1 {name=l39 lab=VNB}
-C {devices/lab_pin.sym} 1240 -40 0 1 {name=l40 lab=VNB}
-C {devices/lab_pin.sym} 1260 -310 0 1 {name=l41 lab=x6}
-C {devices/lab_pin.sym} 1260 -90 0 1 {name=l42 lab=y6}
-C {devices/lab_pin.sym} 1140 -200 0 0 {name=l43 lab=m}
-C {devices/lab_pin.sym} 1260 -200 0 1 {name=l44 lab=sb}
-C {devices/lab_pin.sym} 1140 -360 0 0 {name=l45 lab=ckb}
-C {devices/lab_pin.sym} 1140 -40 0 0 {name=l46 lab=ckp}
+C {devices/lab_pin.sym} 1240 -360 0 1 {name=l40 lab=VPB}
+C {devices/lab_pin.sym} 1240 -260 0 1 {name=l41 lab=VPB}
+C {devices/lab_pin.sym} 1240 -140 0 1 {name=l42 lab=VNB}
+C {devices/lab_pin.sym} 1240 -40 0 1 {name=l43 lab=VNB}
+C {devices/lab_pin.sym} 1260 -310 0 1 {name=l44 lab=x6}
+C {devices/lab_pin.sym} 1260 -90 0 1 {name=l45 lab=y6}
+C {devices/lab_pin.sym} 1140 -200 0 0 {name=l46 lab=m}
+C {devices/lab_pin.sym} 1260 -200 0 1 {name=l47 lab=sb}
+C {devices/lab_pin.sym} 1140 -360 0 0 {name=l48 lab=ckb}
+C {devices/lab_pin.sym} 1140 -40 0 0 {name=l49 lab=ckp}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 -360 0 0 {name=MP7A
 L=0.15
 W=0.45
@@ -473,16 +489,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1480 -360 0 1 {name=l47 lab=VPB}
-C {devices/lab_pin.sym} 1480 -260 0 1 {name=l48 lab=VPB}
-C {devices/lab_pin.sym} 1480 -140 0 1 {name=l49 lab=VNB}
-C {devices/lab_pin.sym} 1480 -40 0 1 {name=l50 lab=VNB}
-C {devices/lab_pin.sym} 1500 -310 0 1 {name=l51 lab=x7}
-C {devices/lab_pin.sym} 1500 -90 0 1 {name=l52 lab=y7}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l53 lab=sb}
-C {devices/lab_pin.sym} 1500 -200 0 1 {name=l54 lab=s}
-C {devices/lab_pin.sym} 1380 -360 0 0 {name=l55 lab=sb}
-C {devices/lab_pin.sym} 1380 -40 0 0 {name=l56 lab=sb}
+C {devices/lab_pin.sym} 1480 -360 0 1 {name=l50 lab=VPB}
+C {devices/lab_pin.sym} 1480 -260 0 1 {name=l51 lab=VPB}
+C {devices/lab_pin.sym} 1480 -140 0 1 {name=l52 lab=VNB}
+C {devices/lab_pin.sym} 1480 -40 0 1 {name=l53 lab=VNB}
+C {devices/lab_pin.sym} 1500 -310 0 1 {name=l54 lab=x7}
+C {devices/lab_pin.sym} 1500 -90 0 1 {name=l55 lab=y7}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l56 lab=sb}
+C {devices/lab_pin.sym} 1500 -200 0 1 {name=l57 lab=s}
+C {devices/lab_pin.sym} 1380 -360 0 0 {name=l58 lab=sb}
+C {devices/lab_pin.sym} 1380 -40 0 0 {name=l59 lab=sb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1680 -360 0 0 {name=MP8A
 L=0.15
 W=0.45
@@ -515,16 +531,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -360 0 1 {name=l57 lab=VPB}
-C {devices/lab_pin.sym} 1720 -260 0 1 {name=l58 lab=VPB}
-C {devices/lab_pin.sym} 1720 -140 0 1 {name=l59 lab=VNB}
-C {devices/lab_pin.sym} 1720 -40 0 1 {name=l60 lab=VNB}
-C {devices/lab_pin.sym} 1740 -310 0 1 {name=l61 lab=x8}
-C {devices/lab_pin.sym} 1740 -90 0 1 {name=l62 lab=y8}
-C {devices/lab_pin.sym} 1620 -200 0 0 {name=l63 lab=s}
-C {devices/lab_pin.sym} 1740 -200 0 1 {name=l64 lab=sb}
-C {devices/lab_pin.sym} 1620 -360 0 0 {name=l65 lab=ckp}
-C {devices/lab_pin.sym} 1620 -40 0 0 {name=l66 lab=ckb}
+C {devices/lab_pin.sym} 1720 -360 0 1 {name=l60 lab=VPB}
+C {devices/lab_pin.sym} 1720 -260 0 1 {name=l61 lab=VPB}
+C {devices/lab_pin.sym} 1720 -140 0 1 {name=l62 lab=VNB}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l63 lab=VNB}
+C {devices/lab_pin.sym} 1740 -310 0 1 {name=l64 lab=x8}
+C {devices/lab_pin.sym} 1740 -90 0 1 {name=l65 lab=y8}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l66 lab=s}
+C {devices/lab_pin.sym} 1740 -200 0 1 {name=l67 lab=sb}
+C {devices/lab_pin.sym} 1620 -360 0 0 {name=l68 lab=ckp}
+C {devices/lab_pin.sym} 1620 -40 0 0 {name=l69 lab=ckb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 -360 0 0 {name=MP9A
 L=0.15
 W=0.9
@@ -549,16 +565,16 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1960 -360 0 1 {name=l67 lab=VPB}
-C {devices/lab_pin.sym} 1960 -260 0 1 {name=l68 lab=VPB}
-C {devices/lab_pin.sym} 1960 -140 0 1 {name=l69 lab=VNB}
-C {devices/lab_pin.sym} 1980 -310 0 1 {name=l70 lab=x9}
-C {devices/lab_pin.sym} 1860 -200 0 0 {name=l71 lab=sb}
-C {devices/lab_pin.sym} 1860 -360 0 0 {name=l72 lab=sb}
-C {devices/lab_pin.sym} 440 -420 0 0 {name=l73 lab=VVDDX}
-C {devices/lab_pin.sym} 440 20 0 0 {name=l74 lab=VGNDX}
-C {devices/lab_pin.sym} 920 -420 0 0 {name=l75 lab=VVDD}
-C {devices/lab_pin.sym} 920 20 0 0 {name=l76 lab=VGNDV}
+C {devices/lab_pin.sym} 1960 -360 0 1 {name=l70 lab=VPB}
+C {devices/lab_pin.sym} 1960 -260 0 1 {name=l71 lab=VPB}
+C {devices/lab_pin.sym} 1960 -140 0 1 {name=l72 lab=VNB}
+C {devices/lab_pin.sym} 1980 -310 0 1 {name=l73 lab=x9}
+C {devices/lab_pin.sym} 1860 -200 0 0 {name=l74 lab=sb}
+C {devices/lab_pin.sym} 1860 -360 0 0 {name=l75 lab=sb}
+C {devices/lab_pin.sym} 440 -420 0 0 {name=l76 lab=VVDDX}
+C {devices/lab_pin.sym} 440 20 0 0 {name=l77 lab=VGNDX}
+C {devices/lab_pin.sym} 920 -420 0 0 {name=l78 lab=VVDD}
+C {devices/lab_pin.sym} 920 20 0 0 {name=l79 lab=VGNDV}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -580 -500 0 0 {name=P5
 L=0.15
 W=3.0
@@ -567,8 +583,8 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -540 -500 0 1 {name=l77 lab=VPB}
-C {devices/lab_pin.sym} -640 -420 0 0 {name=l78 lab=VVDD}
+C {devices/lab_pin.sym} -540 -500 0 1 {name=l80 lab=VPB}
+C {devices/lab_pin.sym} -640 -420 0 0 {name=l81 lab=VVDD}
 C {sky130_fd_pr/nfet_01v8.sym} -420 -550 2 1 {name=N6
 L=0.42
 W=0.42
@@ -577,9 +593,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -380 -550 0 1 {name=l79 lab=VNB}
-C {devices/lab_pin.sym} -360 -500 0 1 {name=l80 lab=VVDD}
-C {devices/lab_pin.sym} -480 -550 0 0 {name=l81 lab=VPWR}
+C {devices/lab_pin.sym} -380 -550 0 1 {name=l82 lab=VNB}
+C {devices/lab_pin.sym} -360 -500 0 1 {name=l83 lab=VVDD}
+C {devices/lab_pin.sym} -480 -550 0 0 {name=l84 lab=VPWR}
 C {sky130_fd_pr/nfet_01v8.sym} -580 100 0 0 {name=N5
 L=0.5
 W=2.9
@@ -588,8 +604,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -540 100 0 1 {name=l82 lab=VNB}
-C {devices/lab_pin.sym} -640 20 0 0 {name=l83 lab=VGNDV}
+C {devices/lab_pin.sym} -540 100 0 1 {name=l85 lab=VNB}
+C {devices/lab_pin.sym} -640 20 0 0 {name=l86 lab=VGNDV}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -420 150 0 0 {name=P6
 L=0.45
 W=0.45
@@ -598,9 +614,9 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -380 150 0 1 {name=l84 lab=VPB}
-C {devices/lab_pin.sym} -360 100 0 1 {name=l85 lab=VGNDV}
-C {devices/lab_pin.sym} -480 150 0 0 {name=l86 lab=VGND}
+C {devices/lab_pin.sym} -380 150 0 1 {name=l87 lab=VPB}
+C {devices/lab_pin.sym} -360 100 0 1 {name=l88 lab=VGNDV}
+C {devices/lab_pin.sym} -480 150 0 0 {name=l89 lab=VGND}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -1140 -500 0 0 {name=P5X
 L=0.15
 W=1.0
@@ -609,10 +625,10 @@ mult=1
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1100 -500 0 1 {name=l87 lab=VPB}
-C {devices/lab_pin.sym} -1200 -500 0 0 {name=l88 lab=SLEEP}
-C {devices/lab_pin.sym} -1200 -580 0 0 {name=l89 lab=VPWR}
-C {devices/lab_pin.sym} -1040 -420 0 1 {name=l90 lab=VVDDX}
+C {devices/lab_pin.sym} -1100 -500 0 1 {name=l90 lab=VPB}
+C {devices/lab_pin.sym} -1200 -500 0 0 {name=l91 lab=SLEEP}
+C {devices/lab_pin.sym} -1200 -580 0 0 {name=l92 lab=VPWR}
+C {devices/lab_pin.sym} -1040 -420 0 1 {name=l93 lab=VVDDX}
 C {sky130_fd_pr/nfet_01v8.sym} -1140 100 0 0 {name=N5X
 L=0.5
 W=1.0
@@ -621,7 +637,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -1100 100 0 1 {name=l91 lab=VNB}
-C {devices/lab_pin.sym} -1200 100 0 0 {name=l92 lab=SLEEPB}
-C {devices/lab_pin.sym} -1200 180 0 0 {name=l93 lab=VGND}
-C {devices/lab_pin.sym} -1040 20 0 1 {name=l94 lab=VGNDX}
+C {devices/lab_pin.sym} -1100 100 0 1 {name=l94 lab=VNB}
+C {devices/lab_pin.sym} -1200 100 0 0 {name=l95 lab=SLEEPB}
+C {devices/lab_pin.sym} -1200 180 0 0 {name=l96 lab=VGND}
+C {devices/lab_pin.sym} -1040 20 0 1 {name=l97 lab=VGNDX}

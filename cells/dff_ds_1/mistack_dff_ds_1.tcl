@@ -13,7 +13,7 @@ dict for {name range} $ranges {
     }
 }
 
-set sites 36
+set sites 37
 lay::cell_begin mistack_dff_ds_1 $sites $lay::generator_path
 lay::implants
 
@@ -56,7 +56,7 @@ proc at2 {index} {expr {$::core2 + $index * [lay::rule column_pitch]}}
 set switches 2.42
 set header 4.14
 set footer 6.28
-set core2 8.51
+set core2 8.97
 
 set lo 0.96
 set ckp_lo 1.29
@@ -168,19 +168,29 @@ set sleepb_x [lindex $n5_gates 0]
 lay::pad $sleepb_x $sleepb_y v
 lay::li_riser $sleepb_x $sleepb_y 2.40
 
-# clock inverter (svt) and the forced-stack clock buffer, retained: ckb | CLK | VDD . ckb x2 ckb | ckp
+# clock inverter with a forced-stack pull-up, and the forced-stack clock buffer, retained:
+# p: ckb CLK x1 CLK | VDD . ckb x2 ckb | ckp over n: ckb CLK | VDD . ckb y2 ckb | ckp. The pull-up's
+# second gate reaches CLK's pad through a poly bar under the band, and ckb's column jogs over to
+# its p contact above the track at ckb_hi
 set lay::column_base [expr {round($core2 / [lay::rule column_pitch])}]
-lay::strips 0 7
-lay::output 0
+lay::strip n [at2 0] [at2 7] $nlogic
+lay::strip p [at2 -2] [at2 7] $plogic
+lassign [lay::contact n [at2 0] $nlogic] - ckb_low
+lassign [lay::contact p [at2 -2] $plogic] ckb_high
+tie [at2 0] 0.4 2.6
+lay::li_line 2.6 [at2 -2] [at2 0]
+tie [at2 -2] 2.6 $ckb_high
 lay::full_gate 1
+lay::gate [at2 -1] $ckp_lo [lay::gate_end p $plogic]
 lay::gate_pad [at2 1] [at2 2] $ckp_lo
+lay::poly_bar [at2 -1] [at2 1] $ckp_lo
 lay::strap_supply 2
 lay::full_gate 4
 lay::full_gate 6
 lay::gate_pad [at2 4] [at2 3] $ckb_hi
 lay::poly_bar [at2 3] [at2 6] $ckb_hi
 lay::output 7
-foreach k {4 6} {
+foreach k {-1 1 4 6} {
     hvt [at2 $k] $logic p $plogic
 }
 
@@ -286,13 +296,11 @@ lay::strap low [at1 6] $switches
 lay::strap high $header [at2 29]
 lay::strap low $vgndv_x [at2 29]
 
-# one hvtp block from the sleep switches to just short of the clock inverter's svt pfet, and one
-# from the clock buffer to the right edge; both reach the VPWR edge, so that abutted and flipped
-# neighbours merge with them
+# one hvtp block from just past the master's svt pfets to the right edge, reaching the VPWR edge,
+# so that abutted and flipped neighbours merge with it or keep clear of it
 set enclose [lay::rule nwell_pdiff_enclosure]
 set bottom [expr {[lay::rule pdiff_top] - max($p5x, $p5, $keeper_p, $plogic) - $enclose}]
-lay::hint HVTP [expr {$p5x_gate - $logic / 2.0 - $enclose}] $bottom [expr {[at2 1] - $logic / 2.0 - $enclose}] [lay::height]
-lay::hint HVTP [expr {[at2 4] - $logic / 2.0 - $enclose}] $bottom [expr {$sites * [lay::rule site_width]}] [lay::height]
+lay::hint HVTP [expr {[at1 7] + $logic / 2.0 + $enclose}] $bottom [expr {$sites * [lay::rule site_width]}] [lay::height]
 
 # pins, in the symbol's order
 set half_li 0.085

@@ -26,11 +26,11 @@ module mistack_dff_ds_1 (
         Q <= 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.55259, 0.372277);
-        $setup(D, posedge CLK, 0.333893);
-        $hold(posedge CLK, D, -0.0314124);
-        $width(posedge CLK, 0.35);
-        $width(negedge CLK, 0.673992);
+        (posedge CLK => (Q +: D)) = (0.558881, 0.375503);
+        $setup(D, posedge CLK, 0.336825);
+        $hold(posedge CLK, D, -0.0245512);
+        $width(posedge CLK, 0.263386);
+        $width(negedge CLK, 0.857578);
         $recovery(negedge SLEEP, posedge CLK, 0, notifier);
     endspecify
 
