@@ -16,8 +16,10 @@
 * loads. At reltol 1e-4 averages over single periods swing by about 1 mV in a cycle of some ten
 * periods, so settling is judged on the rails averaged over blocks of nblock whole periods
 * across the last nwindow periods. A stored 0 at tt settles
-* slowest, to 0.1 mV/us after 100 us of toggling, so ntoggle gives it 120 us.
-.param tper=20n ntoggle=6000 nwindow=500 nblock=50
+* slowest. In release 1 it reached 0.1 mV/us after 100 us of toggling; the redrawn cell's VGNDV
+* drifts 0.105 mV/us over the last 10 us after 120 us, 0.0985 after 160 us and 0.0906 after
+* 200 us (the run of 2026-12-21), so ntoggle gives it 180 us.
+.param tper=20n ntoggle=9000 nwindow=500 nblock=50
 .param tbegin={tsleep+0.4*tsleeping}
 .param ton={toggling ? tbegin : 2*twake}
 .param tdown={toggling ? tbegin+ntoggle*tper : tbegin}

@@ -19,7 +19,7 @@ namespace eval sleepleak {
     # stack of two on kn or kp
     variable groups {
         master {channel {m mb x3 y3 x4 y4 x5 y5}}
-        clock {channel {ckb ckp x2 y2}}
+        clock {channel {ckb ckp x1 y1 x2 y2}}
         slave {channel {s sb x6 y6 x7 y7 x8 y8}}
         output {channel {q x9 y9}}
         keeper {channel {kn kp} gate {vpwr vgnd}}
@@ -640,8 +640,11 @@ proc sleepleak::write_deck {folder title header netlist {chosen ""}} {
 
     lappend lines ".control" "set num_threads=1" \
         "* pA currents need an abstol far below the default 1 pA; at 1e-17 the transient stops on" \
-        "* a time step too small while the state is written" \
-        "option method=gear abstol=1e-15" "echo > raw.txt"
+        "* a time step too small while the state is written. At the default reltol of 1e-3 the" \
+        "* sleeping nodes of the redrawn flop still step by some 10 uV from one 10 ms step to the" \
+        "* next after 20 s and after 40 s alike, at the settle bound; at 1e-4 they step by under" \
+        "* 3 uV and the supply currents agree with 1e-3 within 0.1% (tt, 2026-12-21)" \
+        "option method=gear abstol=1e-15 reltol=1e-4" "echo > raw.txt"
     set stop [seconds [expr {$sleep_start + $sleep_time}]]
     foreach exponent [expr {[llength $chosen] ? $chosen : $exponents}] {
         lappend lines "option gmin=1e-$exponent" "tran 1n $stop 0 [seconds $largest_step]"

@@ -462,7 +462,8 @@ proc char::recovery_nodes {cell value} {
 }
 
 # levels of a sleeping flop's nodes, as the leakage states set them: the stored nodes follow the
-# virtual rails, which stay near the real ones (VGNDV lifts to about 0.45 V at tt, 0.02 V at ss)
+# virtual rails, which stay near the real ones (in the retention testbench of 2026-12-21 VGNDV
+# lifts to about 0.25 V at tt and 0.02 V at ss)
 proc char::sleep_level {bit vdd} {
     return [expr {$bit ? $vdd : 0.2}]
 }

@@ -10,7 +10,7 @@ simulated for them. Row D was found while the dual-stack flop was built, rows E 
 characterised, and rows L to R in a review of the characteriser, the block check, the testbenches and
 their tests. Findings 14 and 15 come from a review of the sleep-current change to the design, which ran
 short probes on the extracted cells, and row S was found while the wake recovery search was built.
-Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to Z were
+Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to AC were
 found while the study and the redrawn cell were built.
 
 .. list-table::
@@ -478,7 +478,8 @@ found while the study and the redrawn cell were built.
      - The sleepleak testbench, the characteriser's leakage states and its wake chains start awake
        and go to sleep in a transient; the sleep figures are read at the end of a 20 s sleep, the
        wake chains after 1 ms.
-     - The sleepleak settle check (10 uV over the last 10 ms) and its held figure; char-leak-1.
+     - The sleepleak settle check (10 uV over the last 10 ms) and its held figure; char-leak-1;
+       char-wake-1 to 3, whose own deck also starts awake and sleeps for 1 ms.
      - Yes.
    * - Y
      - In that 20 s transient a largest step of 100 ms flipped the latch of a chained flop at tt and
@@ -495,6 +496,35 @@ found while the study and the redrawn cell were built.
        1e-15 figure is the higher, so the kit ratio errs on the safe side.
      - sleepleak.gmin_pct.
      - Yes; the row stands in ``signoff/pending``.
+   * - AA
+     - The redrawn flop's clock inverter pull-up, a forced stack of two 0.90 um ``pfet_01v8_hvt``, gave
+       CLK 1.45 times the capacitance of dff_1's CLK at tt and 1.44 at ss, past the specification's
+       1.2.
+     - A specification row missed; every flop loads the clock tree more.
+     - Both devices are 0.45 um: CLK reads 1.11 of dff_1 at tt and 1.10 at ss (``signoff run`` on the
+       extraction of 2026-12-21). They pull ckb up on CLK's fall, which does not set CLK-to-Q.
+     - The row clk_cap_ratio of ``signoff/mistack.toml``.
+     - Yes.
+   * - AB
+     - Asleep at tt the redrawn flop's VVDD climbs above VPWR: 1.88 V after 3 ms in the retention
+       testbench and 1.90 V in a deck of the cell alone. Every current at the node is of femtoamps
+       (P5's three fingers carry 24 fA each), so a few femtoamps that the models give move it; the
+       largest one other than a channel's at the end of that sleep was 12 fA of GIDL in MP6A. The
+       source was not traced further.
+     - A rail level without a physical cause, of 0.02 pW at most in the sleep figures. The retention
+       margin is set by the stored 0 on VGNDV, which it does not touch.
+     - None in this release.
+     - retention-5.2 compares the testbench's rail levels with the deck of the cell alone.
+     - Yes, for the levels; nothing checks that VVDD stays below VPWR.
+   * - AC
+     - When a flop holding 0 goes to sleep at tt, SLEEPB's 100 ps fall couples through the footer's
+       gate into VGNDV, and Q follows it down to -0.23 V (retention testbench and the second deck of
+       tests/bench_figures.test, run of 2026-12-21).
+     - A brief undershoot on the output. At 0.23 V the n junctions of the fanout stay far from
+       conduction, and a receiver reads 0.
+     - None in this release; a SLEEPB driver with slower edges makes it smaller.
+     - No test bounds it; the retention testbench's waveforms show it.
+     - No.
 
 Not faults
 ----------

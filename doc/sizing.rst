@@ -34,7 +34,7 @@ Sizing table
    * - MP1A, MP1B
      - clock inverter, forced-stack pull-up
      - sky130_fd_pr__pfet_01v8_hvt
-     - 0.90
+     - 0.45
      - 0.15
    * - MP2A, MP2B
      - clock buffer, forced stack
@@ -120,7 +120,10 @@ it in five ways.
   matter for the sleep current. It is an hvt forced stack all the same, so that one hvtp block,
   from the master to the right edge, covers every pull-up but the master's: an hvtp gap around a
   lone svt device in the middle of the cell gave hvtp width and spacing errors where rows of the
-  cell abut with flips and offsets.
+  cell abut with flips and offsets. Its two devices are 0.45 um: at 0.90 um they made CLK's
+  capacitance 1.45 times dff_1's at tt, past the specification's 1.2, and 0.45 um brings it to
+  1.11 (``signoff run`` on the extraction of 2026-12-21). The pull-up drives ckb up on CLK's fall,
+  which is not the edge that sets CLK-to-Q.
 - At ss 100 C the reverse-biased junctions of the nodes dominate once the channels are cut: a p drain
   of 0.90 um at a low node leaks about 2 pA, whatever the reverse voltage above 0.1 V. The master and
   latch pull-ups are therefore 0.45 um. The clock buffer, the slave input and the output driver keep

@@ -15,8 +15,11 @@ Every figure below comes from the project's own testbenches (sleepleak, retentio
 penalty) through ``signoff sim``. ``tclsh study/run.tcl`` writes the candidates' netlists with
 ``study/candidates.tcl``, runs the four testbenches on each at both corners (30 mismatch samples)
 and keeps each run's figures in ``build/study/figures``; ``tclsh study/table.tcl`` prints the table
-of the candidates. The figures of the drawn cell come from ``signoff run signoff/mistack.toml`` of
-the commit that adds it, and those of single devices from ``tclsh study/devices.tcl FOLDER``.
+of the candidates. The two variants of the drawn cell's extraction, with the header or the footer
+always on and its keeper dropped, run the sleepleak and penalty testbenches only (the run of
+2026-12-21 on the extraction of the chosen cell). The figures of the drawn cell come from
+``signoff run signoff/mistack.toml`` of the commit that adds it, and those of single devices from
+``tclsh study/devices.tcl FOLDER``.
 
 A schematic candidate is a netlist without junction areas or wiring. At tt that changes little, but
 at ss 100 C the reverse-biased junctions of a cut-off cell carry most of its sleep current, so a
@@ -155,18 +158,18 @@ Candidates
      - CHOSEN_TCQ
    * - the chosen cell, header always on, no header keeper
      - drawn, varied
-     - 0.043 / 1.11
+     - 0.0425 / 1.11
      - not run
      - not run
      - not run
-     - 2.01 / 2.07
+     - 2.02 / 2.08
    * - the chosen cell, footer always on, no footer keeper
      - drawn, varied
-     - 0.125 / 1.11
+     - 0.126 / 1.11
      - not run
      - not run
      - not run
-     - 2.01 / 2.07
+     - 2.02 / 2.08
 
 The margin is the least distance of Q from mid-supply on its own side, from sleep entry to the wake
 time, over every case of the retention testbench, D still and toggling. "Lost" marks a sleepleak run
@@ -194,8 +197,8 @@ Chosen design
 -------------
 
 The chosen design is the one drawn with a collapsing master: every off pull-up on the retained rails
-an hvt stack, the master and latch pull-ups at 0.45 um, one keeper on each side, and a header and
-footer wide enough for the core's edges. Against release 1 it draws CHOSEN_TT_GAIN less at tt and
+an hvt stack, the master and latch pull-ups and the clock inverter's at 0.45 um, one keeper on each
+side, and a header and footer wide enough for the core's edges. Against release 1 it draws CHOSEN_TT_GAIN less at tt and
 CHOSEN_SS_GAIN less at ss, holds every mismatch sample at both corners, wakes in CHOSEN_WAKE_SHORT,
 and its CLK-to-Q against dff_1 falls from 2.16 to CHOSEN_TCQ_TT at tt.
 
@@ -205,7 +208,7 @@ ends, reverse-biased by the whole supply in sleep, the collapsing master's six d
 drains of the wide clock buffer and output driver. The variants of the drawn cell show the next step:
 with the header always on and its keeper gone the cell reads 1.11 of the kit at ss, with the
 footer always on and its keeper gone 1.11, but the footer is what holds the sleep current at
-tt to a few percent of the kit (0.125 without it). The study would next drop the header side,
+tt to a few percent of the kit (0.126 without it). The study would next drop the header side,
 whose keeper saves nothing once every pull-up on the retained rails is an hvt stack, draw the
 collapsing master with the fewest junctions, and narrow the clock buffer and output driver where
 CLK-to-Q allows.

@@ -594,15 +594,16 @@ proc figures_swap_stored {raw} {
 
 # Against the bench's own waveform. A record keeps six digits (5 uV near 1.8 V), so margin_v gets
 # 10 uV. The wake figures get 50 uV because meas also reads Q 50 ps before the look time, which
-# moves it by 25 uV at tt (figures-wake-2). At reltol 1e-4 a stored 0 sits only 7.6 uV above
+# moves it by 25 uV at tt (figures-wake-2). At reltol 1e-4 a stored 0 sits only 0.3 uV above
 # VGND at the wake time at tt, so a doubled q0_frac_max moves by less than that (figures-wake-4).
 set figures_wave_wake 50e-6
 set figures_wave_margin 10e-6
 
 # Against the second deck at half the bench's coarse step. Q for stored 0 rings about VGND by up
 # to 0.6 mV at these steps, so the wake figures get 2 mV. The extremes of Q after D flips in sleep
-# move by up to 6 mV over steps of 100 ns to 1 us, so margin_v gets 8 mV, which still fails a
-# margin doubled or halved (15 mV or more at tt).
+# moved by up to 6 mV over steps of 100 ns to 1 us in release 1, so margin_v gets 8 mV, which
+# still fails a margin doubled or halved (15 mV or more at tt). In the redrawn cell the two decks
+# give margins 11 mV apart (figures-margin-2, a listed miss).
 set figures_second_wake 2e-3
 set figures_second_margin 8e-3
 
@@ -845,8 +846,9 @@ test figures-wake-3 {q1_frac_min and q0_frac_max agree with the second deck} -bo
         $figures_vdd $figures_second_wake
 } -result {}
 
-# The second deck cannot tell a doubled stored-0 value from ringing about VGND, and at 7.6 uV
-# the bench's waveform cannot either.
+# The second deck cannot tell a doubled stored-0 value from ringing about VGND, and at 0.3 uV
+# (the redrawn cell in the run of 2026-12-21; 7.6 uV in release 1) the bench's waveform cannot
+# either.
 test figures-wake-4 {doubled wake figures fail} -body {
     set run [figures_retention]
     set printed [dict get $run printed]

@@ -61,7 +61,7 @@ foreach {index cell ports devices} {
     2 mistack_fill_1 {VPWR VGND VPB VNB} 0
     3 mistack_fill_2 {VPWR VGND VPB VNB} 0
     4 mistack_dff_1 {CLK D Q VPWR VGND VPB VNB} 26
-    5 mistack_dff_ds_1 {CLK D SLEEP SLEEPB Q VPWR VGND VPB VNB} 37
+    5 mistack_dff_ds_1 {CLK D SLEEP SLEEPB Q VPWR VGND VPB VNB} 38
     6 mistack_inv_1 {A Y VPWR VGND VPB VNB} 2
     7 mistack_buf_2 {A X VPWR VGND VPB VNB} 6
     8 mistack_buf_4 {A X VPWR VGND VPB VNB} 12

@@ -333,13 +333,29 @@ proc charmodel::crossing {points level} {
     error "no crossing of $level"
 }
 
+# the last crossing of a level by a piecewise-linear waveform
+proc charmodel::last_crossing {points level} {
+    set found ""
+    foreach {t1 v1} [lrange $points 0 end-2] {t2 v2} [lrange $points 2 end] {
+        if {$t2 eq ""} break
+        if {($v1 - $level) * ($v2 - $level) < 0} {
+            set found [expr {$t1 + ($level - $v1) / ($v2 - $v1) * ($t2 - $t1)}]
+        }
+    }
+    if {$found eq ""} {
+        error "no crossing of $level"
+    }
+    return $found
+}
+
 # for each wake sample of a deck in order: its chain, the CLK edge after the later wake edge and
-# SLEEPB's rise after SLEEP's fall, in ns, all at 50%
+# SLEEPB's rise after SLEEP's fall, in ns, all at 50%; a sample sleeps first, so its wake edges
+# are SLEEP's and SLEEPB's last
 proc charmodel::wake_lags {deck} {
     set lags {}
     foreach line $deck {
         if {[regexp {^alter @v_(recovery_\d_\w+)_(sleep|sleepb|clk)\[pwl\] = \[ (.*) \]$} $line -> tag pin points]} {
-            set edge($pin) [crossing $points 0.9]
+            set edge($pin) [expr {$pin eq "clk" ? [crossing $points 0.9] : [last_crossing $points 0.9]}]
             if {$pin eq "clk"} {
                 set later [expr {max($edge(sleep), $edge(sleepb))}]
                 lappend lags $tag [format %.4g [expr {($edge(clk) - $later) * 1e9}]] \
@@ -406,7 +422,7 @@ test char-recovery-14 {the wake chains load in a circuit of their own after the 
     list $missing [llength [lsearch -all $circuit xdut*]] [llength [lsearch -all $circuit "x*mistack_dff_ds_1"]] \
         [expr {$source > [lindex [lsearch -all $deck "tran *"] 0]}] [llength [lsearch -all [lrange $deck $source end] "tran *"]] \
         [llength [lsearch -all $keys recovery.*]]
-} -result {{} 0 8 1 1 48}
+} -result {{} 0 8 1 1 32}
 
 # --- the leakage states: every operating point must keep the stored value; the model session
 # puts every node on its side of mid-supply, or the one named in wrong on the other side

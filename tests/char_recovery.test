@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 # the wake recovery time of mistack_dff_ds_1 at tt_025C_1v80 against a second simulation with a
-# deck of its own: a chain of two flops wakes from a settled sleep and takes one CLK edge the
+# deck of its own: a chain of two flops sleeps for a millisecond, wakes and takes one CLK edge the
 # Liberty recovery time after the later of SLEEP's fall and SLEEPB's rise. The capture must work
 # there for both stored values with SLEEPB aligned and late, and must fail in at least one case at
 # half that time, unless the Liberty value is the search's floor
@@ -17,6 +17,8 @@ namespace eval wake {
     variable lib [file join $::wake_root build char lib mistack_tt_025C_1v80.lib]
     variable cell mistack_dff_ds_1
     variable vdd 1.8
+    # the time asleep before the wake, in ns
+    variable sleep 1e6
     variable count 0
     variable outcomes {}
 }
@@ -43,12 +45,14 @@ proc wake::tag {n value order} {
     return c${n}_${value}_$order
 }
 
-# one transient, every chain side by side: for each time n, stored value and SLEEPB order, SLEEP
-# falls at 1 ns and SLEEPB rises with it or recovery_lag later. Times are in ns.
+# one transient, every chain side by side: for each time n, stored value and SLEEPB order, the
+# chain starts awake, goes to sleep at 1 ns, and after the time asleep SLEEP falls and SLEEPB rises
+# with it or recovery_lag later. Times are in ns.
 proc wake::deck {times} {
     variable root
     variable cell
     variable vdd
+    variable sleep
     set netlist [file join $root build extracted $cell.spice]
     if {![regexp -line "^\\.subckt $cell (.*)$" [libread::text $netlist] -> ports]} {
         error "$netlist has no subcircuit $cell"
@@ -71,13 +75,16 @@ proc wake::deck {times} {
         foreach value {1 0} {
             foreach order {aligned late} {
                 set tag [tag $n $value $order]
-                set rise [expr {1.0 + ($order eq "late" ? $lag : 0.0)}]
+                set wake [expr {1.0 + $sleep}]
+                set rise [expr {$wake + ($order eq "late" ? $lag : 0.0)}]
                 set edge [expr {$rise + $ramp / 2.0 + $time}]
                 set read [expr {$edge + $high - $ramp / 2.0}]
                 set stop [expr {max($stop, $read + 0.1)}]
                 lappend lines \
-                    "v${tag}_sleep ${tag}_sleep 0 pwl(0 $vdd 1n $vdd [expr {1.0 + $ramp}]n 0)" \
-                    "v${tag}_sleepb ${tag}_sleepb 0 pwl(0 0 ${rise}n 0 [expr {$rise + $ramp}]n $vdd)" \
+                    "v${tag}_sleep ${tag}_sleep 0 pwl(0 0 1n 0 [expr {1.0 + $ramp}]n $vdd ${wake}n $vdd\
+                        [expr {$wake + $ramp}]n 0)" \
+                    "v${tag}_sleepb ${tag}_sleepb 0 pwl(0 $vdd 1n $vdd [expr {1.0 + $ramp}]n 0 ${rise}n 0\
+                        [expr {$rise + $ramp}]n $vdd)" \
                     "v${tag}_clk ${tag}_clk 0 pwl(0 0 [expr {$edge - $ramp / 2.0}]n 0 [expr {$edge + $ramp / 2.0}]n $vdd\
                         ${read}n $vdd [expr {$read + $ramp}]n 0)" \
                     "v${tag}_d ${tag}_d 0 [expr {$value ? 0 : $vdd}]"
@@ -93,16 +100,22 @@ proc wake::deck {times} {
                         }
                     }
                     lappend lines "x${tag}_$flop $nets $cell"
-                    # asleep, the first flop holds value and the second its opposite, each with its
-                    # master on its D, all between the virtual rails
+                    # awake with CLK low, the first flop holds value and the second its opposite,
+                    # each with its master on its D, and every rail at the real one
                     set stored [expr {$flop eq "first" ? $value : !$value}]
                     foreach {node bit} [list s $stored sb [expr {!$stored}] m [expr {!$stored}] mb $stored] {
-                        lappend nodesets "v(x${tag}_$flop.$node)=[expr {$bit ? $vdd : 0.2}]"
+                        lappend nodesets "v(x${tag}_$flop.$node)=[expr {$bit ? $vdd : 0}]"
                     }
-                    lappend nodesets "v($out)=[expr {$stored ? $vdd : 0.2}]" \
-                        "v(x${tag}_$flop.vvdd)=$vdd" "v(x${tag}_$flop.vgndv)=0.2"
+                    lappend nodesets "v($out)=[expr {$stored ? $vdd : 0}]"
+                    foreach rail {vvdd vvddx} {
+                        lappend nodesets "v(x${tag}_$flop.$rail)=$vdd"
+                    }
+                    foreach rail {vgndv vgndx} {
+                        lappend nodesets "v(x${tag}_$flop.$rail)=0"
+                    }
+                    # the slave's pair is read a nanosecond before the wake
                     foreach node {s sb} {
-                        lappend measures "meas tran ${tag}_${flop}_$node find v(x${tag}_$flop.$node) at=0"
+                        lappend measures "meas tran ${tag}_${flop}_$node find v(x${tag}_$flop.$node) at=[expr {$wake - 1.0}]n"
                     }
                 }
                 lappend lines "c${tag} ${tag}_q2 0 [template::get load_1]f"
@@ -116,7 +129,7 @@ proc wake::deck {times} {
         }
         incr n
     }
-    lappend lines ".nodeset [join $nodesets { }]" ".control" "set num_threads=1" "tran 5p ${stop}n 0 20p"
+    lappend lines ".nodeset [join $nodesets { }]" ".control" "set num_threads=1" "tran 5p ${stop}n 0 1u"
     foreach measure $measures {
         set name [lindex $measure 2]
         lappend lines $measure "echo \"result $name \$&$name\""
@@ -264,7 +277,7 @@ test char-wake-2 {each CLK edge of the run comes its time after the later wake e
     set wrong
 } -result {}
 
-test char-wake-3 {every chain of the run started asleep with its stored values} -body {
+test char-wake-3 {every chain of the run kept its stored values to the end of its sleep} -body {
     set middle [expr {($wake::vdd + 0.2) / 2.0}]
     set lost {}
     foreach results [wake::simulate [wake::built_times]] {

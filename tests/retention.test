@@ -614,7 +614,7 @@ proc retention_simulate {} {
     }
     set deck [retention_read [file join $retention_root bench retention.sp]]
     set deck [join [lrange [split $deck \n] 1 end] \n]
-    foreach {name list} {values {1} orders {aligned lag} skews {0 2n} toggles {0 0} tights {0 0} finer {0 0}
+    foreach {name list} {values {0 1} orders {aligned lag} skews {0 2n} toggles {0 0} tights {0 0} finer {0 0}
             grains {coarse} steps {1u}} {
         if {[regsub -line "^set $name = .*\$" $deck "set $name = ( $list )" deck] != 1} {
             error "no single 'set $name' line in bench/retention.sp"
@@ -640,7 +640,7 @@ proc retention_simulate {} {
     bench::ngspice $folder run.sp run.log
     set raw [bench::read_raw [file join $folder retention.raw]]
     set rows {}
-    foreach line [lrange [split [string trim [retention_read [file join $folder wake_s1_aligned_coarse.txt]]] \n] 1 end] {
+    foreach line [lrange [split [string trim [retention_read [file join $folder wake_s0_aligned_coarse.txt]]] \n] 1 end] {
         if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]} {
             error "cannot read waveform line '$line'"
         }
@@ -697,12 +697,37 @@ proc retention_at {rows column time} {
     error "time $time is outside the waveform"
 }
 
+# last crossing of a level after a time, by linear interpolation, or "" if there is none
+proc retention_last_crossing {rows column level sense after} {
+    set previous {}
+    set last {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne "" && $time > $after} {
+            lassign $previous time0 value0
+            if {($sense eq "rise" && $value0 < $level && $value >= $level)
+                    || ($sense eq "fall" && $value0 > $level && $value <= $level)} {
+                set last [expr {$time0 + ($level - $value0) * ($time - $time0) / ($value - $value0)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $last
+}
+
+# the waveform is that of a stored 0 with SLEEPB aligned, whose Q sleeps on VGNDV, outside the
+# band of a tenth of vdd, so its wake delay runs from SLEEP's fall to Q's last fall into the band
 test retention-5.1 "the deck's wake delay agrees with the crossing found in its waveform" -body {
     lassign [retention_simulate] raw rows
     set sleep [retention_crossing $rows 1 0.9 fall 0]
-    set delay [expr {[retention_crossing $rows 2 1.62 rise $sleep] - $sleep}]
-    set deck [dict get $raw wake_s1_aligned_coarse]
-    if {abs($deck / $delay - 1) < 0.02} {
+    set entry [retention_last_crossing $rows 2 0.18 fall $sleep]
+    if {$entry eq ""} {
+        error "Q of the waveform never falls into the band"
+    }
+    set delay [expr {$entry - $sleep}]
+    set deck [dict get $raw wake_s0_aligned_coarse]
+    if {$delay > 0 && abs($deck / $delay - 1) < 0.02} {
         return agree
     }
     format "deck %.4g ns, waveform %.4g ns" [expr {$deck * 1e9}] [expr {$delay * 1e9}]
@@ -711,29 +736,54 @@ test retention-5.1 "the deck's wake delay agrees with the crossing found in its 
 test retention-5.3 "the deck's nearest Q after wake and its reached flag agree with the waveform" -body {
     lassign [retention_simulate] raw rows
     set sleep [retention_crossing $rows 1 0.9 fall 0]
-    set highest {}
+    set lowest {}
     foreach row $rows {
-        if {[lindex $row 0] >= $sleep && ($highest eq "" || [lindex $row 2] > $highest)} {
-            set highest [lindex $row 2]
+        if {[lindex $row 0] >= $sleep && ($lowest eq "" || [lindex $row 2] < $lowest)} {
+            set lowest [lindex $row 2]
         }
     }
-    list [expr {abs([dict get $raw q_near_s1_aligned_coarse] - $highest) < 1e-3}] \
-        [expr {[dict get $raw reached_s1_aligned_coarse] == ($highest >= 1.62)}]
+    list [expr {abs([dict get $raw q_near_s0_aligned_coarse] - $lowest) < 1e-3}] \
+        [expr {[dict get $raw reached_s0_aligned_coarse] == ($lowest <= 0.18)}]
 } -result {1 1}
 
-# hand estimate: VVDD one body-biased nfet threshold (about 0.5 V) below VPWR, VGNDV one
-# pfet threshold (about 0.55 V) above VGND; each rail's distance from its own supply must fall
-# within 0.75 to 1.4 times the estimate
-test retention-5.2 "the settled rails at tt against a hand estimate" -body {
+# a second deck of the retention flop alone at tt: it starts awake holding a 1 with D at 0 and
+# CLK low, SLEEP rises and SLEEPB falls at the bench's sleep time over the bench's edge, and both
+# rails are read at the bench's wake time. The bench also steps D three times in sleep and drives
+# the capture chain, which the second deck leaves out; in the run of 2026-12-21 on the extracted
+# cell that moved the rails by 17 mV (VVDD) and 12 mV (VGNDV), so each must agree within 30 mV,
+# a tenth of VGNDV's level that a factor of 2 or a swap of the rails would pass by far
+proc retention_rails_deck {} {
+    global retention_root
+    set folder [retention_scratch]
+    set channel [open [file join $folder rails.sp] w]
+    puts $channel [join [list "* retention rails, a second deck at tt" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".include [file join $retention_root build extracted mistack_dff_ds_1.spice]" \
+        ".option gmin=1e-15 reltol=1e-4" ".temp 25" \
+        "vpwr vpwr 0 1.8" "vgnd vgnd 0 0" "vpb vpb 0 1.8" "vnb vnb 0 0" "vclk clk 0 0" "vd d 0 0" \
+        "vsleep sleep 0 pwl(0 0 100n 0 100.1n 1.8)" "vsleepb sleepb 0 pwl(0 1.8 100n 1.8 100.1n 0)" \
+        "xdut clk d sleep sleepb q vpwr vgnd vpb vnb mistack_dff_ds_1" \
+        ".nodeset v(xdut.s)=1.8 v(xdut.sb)=0 v(q)=1.8 v(xdut.m)=0 v(xdut.mb)=1.8 v(xdut.vvdd)=1.8\
+            v(xdut.vgndv)=0 v(xdut.vvddx)=1.8 v(xdut.vgndx)=0" \
+        ".control" "set num_threads=1" "tran 1n 3.0001m 0 1u" \
+        "let vvdd = v(xdut.vvdd)\[length(time) - 1\]" "echo raw vvdd \$&vvdd > rails.raw" \
+        "let vgndv = v(xdut.vgndv)\[length(time) - 1\]" "echo raw vgndv \$&vgndv >> rails.raw" \
+        "quit" ".endc" ".end"] \n]
+    close $channel
+    bench::ngspice $folder rails.sp rails.log
+    return [bench::read_raw [file join $folder rails.raw]]
+}
+
+test retention-5.2 "the rails at the end of sleep at tt against a second deck" -body {
     lassign [retention_simulate] raw rows
+    set second [retention_rails_deck]
     set vvdd [dict get $raw vvdd_end_s1_aligned_coarse]
     set vgndv [dict get $raw vgndv_end_s1_aligned_coarse]
-    set header [expr {(1.8 - $vvdd) / 0.5}]
-    set footer [expr {$vgndv / 0.55}]
-    if {$header > 0.75 && $header < 1.4 && $footer > 0.75 && $footer < 1.4} {
+    if {abs($vvdd - [dict get $second vvdd]) < 0.03 && abs($vgndv - [dict get $second vgndv]) < 0.03} {
         return near
     }
-    format "VVDD %.3f V, VGNDV %.3f V" $vvdd $vgndv
+    format "bench VVDD %.3f V, VGNDV %.3f V; second deck %.3f V, %.3f V" $vvdd $vgndv \
+        [dict get $second vvdd] [dict get $second vgndv]
 } -result near
 
 # In the waveform the capture edge's 50% point must follow the later of SLEEP's fall and

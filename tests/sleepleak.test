@@ -299,14 +299,14 @@ test sleepleak-groups-1 {the groups sum to the total of every state within 1 %} 
     set results
 } -result {extracted {1 1 1 1} 1 schematic {1 1 1 1} 1}
 
-test sleepleak-groups-2 {every device of the drawn cell, its schematic and the redesign falls in one group} -body {
+test sleepleak-groups-2 {every device of the release 1 extraction, the committed schematic and a study candidate falls in one group} -body {
     global sleepleak_root
     set committed [lindex [sleepleak::probed [file join $sleepleak_root views cdl mistack_dff_ds_1.cdl] \
         mistack_dff_ds_1 probed] 1]
     list [sleepleak_counts [sleepleak_devices extracted]] [sleepleak_counts $committed] \
         [sleepleak_counts [sleepleak_devices schematic]]
 } -result [list {master 10 clock 4 slave 10 output 2 keeper 4 sleep 2} \
-    {master 10 clock 4 slave 10 output 2 keeper 4 sleep 2} \
+    {master 10 clock 7 slave 12 output 3 keeper 2 sleep 4} \
     {master 10 clock 6 slave 12 output 3 keeper 4 sleep 4}]
 
 test sleepleak-groups-3 {a case with its largest device dropped fails the run} -body {

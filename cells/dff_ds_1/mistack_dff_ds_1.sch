@@ -242,7 +242,7 @@ C {devices/iopin.sym} -760 -660 0 1 {name=p8 lab=VPB}
 C {devices/iopin.sym} -760 260 0 1 {name=p9 lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -360 0 0 {name=MP1A
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -250,7 +250,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -260 0 0 {name=MP1B
 L=0.15
-W=0.9
+W=0.45
 nf=1
 mult=1
 model=pfet_01v8_hvt

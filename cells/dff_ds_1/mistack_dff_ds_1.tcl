@@ -168,29 +168,40 @@ set sleepb_x [lindex $n5_gates 0]
 lay::pad $sleepb_x $sleepb_y v
 lay::li_riser $sleepb_x $sleepb_y 2.40
 
+# a p strip that steps from the narrow to the logic width does so this far from the centre
+# between a gate and the contact past it
+set step [expr {$logic / 2.0 + [lay::rule poly_diff_spacing]}]
+lassign [lay::strip_span p $plogic] wide_bottom
+
 # clock inverter with a forced-stack pull-up, and the forced-stack clock buffer, retained:
 # p: ckb CLK x1 CLK | VDD . ckb x2 ckb | ckp over n: ckb CLK | VDD . ckb y2 ckb | ckp. The pull-up's
 # second gate reaches CLK's pad through a poly bar under the band, and ckb's column jogs over to
-# its p contact above the track at ckb_hi
+# its p contact above the track at ckb_hi. The pull-up is narrow, which keeps CLK's load near
+# dff_1's, and the p strip steps out to the logic width from its VDD column on, clear of gate 1
 set lay::column_base [expr {round($core2 / [lay::rule column_pitch])}]
 lay::strip n [at2 0] [at2 7] $nlogic
-lay::strip p [at2 -2] [at2 7] $plogic
+lay::strip p [at2 -2] [at2 7] $pnarrow
+lay::rect pdiff [expr {[at2 2] - 0.23 + $step}] $wide_bottom \
+    [expr {[at2 7] + [lay::rule licon_size] / 2.0 + [lay::rule diff_licon_enclosure_end]}] [lay::rule pdiff_top]
 lassign [lay::contact n [at2 0] $nlogic] - ckb_low
-lassign [lay::contact p [at2 -2] $plogic] ckb_high
+lassign [lay::contact p [at2 -2] $pnarrow] ckb_high
 tie [at2 0] 0.4 2.6
 lay::li_line 2.6 [at2 -2] [at2 0]
 tie [at2 -2] 2.6 $ckb_high
-lay::full_gate 1
-lay::gate [at2 -1] $ckp_lo [lay::gate_end p $plogic]
+lay::full_gate 1 $nlogic $pnarrow
+lay::gate [at2 -1] $ckp_lo [lay::gate_end p $pnarrow]
 lay::gate_pad [at2 1] [at2 2] $ckp_lo
 lay::poly_bar [at2 -1] [at2 1] $ckp_lo
-lay::strap_supply 2
+lay::strap_supply 2 $nlogic $pnarrow
 lay::full_gate 4
 lay::full_gate 6
 lay::gate_pad [at2 4] [at2 3] $ckb_hi
 lay::poly_bar [at2 3] [at2 6] $ckb_hi
 lay::output 7
-foreach k {-1 1 4 6} {
+foreach k {-1 1} {
+    hvt [at2 $k] $logic p $pnarrow
+}
+foreach k {4 6} {
     hvt [at2 $k] $logic p $plogic
 }
 
@@ -199,8 +210,6 @@ foreach k {-1 1 4 6} {
 # the slave input alone keeps the logic p width; its strip steps out clear of the next gates
 # and its end columns take their licons in the narrow part
 lay::strips 10 26 $nlogic $pnarrow
-set step [expr {$logic / 2.0 + [lay::rule poly_diff_spacing]}]
-lassign [lay::strip_span p $plogic] wide_bottom
 lay::rect pdiff [expr {[at2 14] - 0.23 + $step}] $wide_bottom [expr {[at2 18] + 0.23 - $step}] [lay::rule pdiff_top]
 lay::output 10 $nlogic $pnarrow
 lay::full_gate 11 $nlogic $pnarrow

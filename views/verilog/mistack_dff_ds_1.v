@@ -26,11 +26,11 @@ module mistack_dff_ds_1 (
         Q <= 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.558881, 0.375503);
-        $setup(D, posedge CLK, 0.336825);
-        $hold(posedge CLK, D, -0.0245512);
-        $width(posedge CLK, 0.263386);
-        $width(negedge CLK, 0.857578);
+        (posedge CLK => (Q +: D)) = (0.554734, 0.370876);
+        $setup(D, posedge CLK, 0.343612);
+        $hold(posedge CLK, D, -0.0330672);
+        $width(posedge CLK, 0.209609);
+        $width(negedge CLK, 1.16315);
         $recovery(negedge SLEEP, posedge CLK, 0, notifier);
     endspecify
 

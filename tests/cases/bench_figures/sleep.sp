@@ -17,6 +17,10 @@ vsleep_d1 sleep_d1 0 pwl(0 {vdd} {sleep_flip} {vdd} {sleep_flip + 100p} 0 {sleep
 xsleep0 sleep_clk sleep_d0 sleep sleepb sleep_q0 sleep_supply 0 sleep_supply 0 mistack_dff_ds_1
 xsleep1 sleep_clk sleep_d1 sleep sleepb sleep_q1 sleep_supply 0 sleep_supply 0 mistack_dff_ds_1
 
+* the retention bench runs at reltol 1e-4, at which the rails of a sleeping flop settle some
+* tens of mV from where the default 1e-3 leaves them
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
