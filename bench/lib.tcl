@@ -74,6 +74,35 @@ proc bench::folder {argv} {
     error "no run folder: neither SIGNOFF_DIR nor an argument"
 }
 
+# the command line of a testbench that runs its own simulation, "run" or "reduce FOLDER": NAME::run
+# or NAME::reduce gives the result, which NAME::report prints; a usage or run error goes to stderr
+# and exits 1
+proc bench::command {name argv} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            run {
+                if {[llength $argv] != 1} {
+                    error "usage: $name.tcl run"
+                }
+                set result [${name}::run]
+            }
+            reduce {
+                if {[llength $argv] != 2} {
+                    error "usage: $name.tcl reduce FOLDER"
+                }
+                set result [${name}::reduce [lindex $argv 1]]
+            }
+            default {
+                error "usage: $name.tcl run | reduce FOLDER"
+            }
+        }
+    } message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+    ${name}::report {*}$result
+}
+
 # Liberty and TOML
 
 # index of the brace that closes the one at open

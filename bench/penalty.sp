@@ -46,8 +46,28 @@ let half = vdd / 2
 * clock to Q at 50% of vdd
 meas tran tcq_ref_rise trig v(clk_ref) val=$&half td=49n rise=1 targ v(q_ref) val=$&half td=49n rise=1 > /dev/null
 meas tran tcq_ref_fall trig v(clk_ref) val=$&half td=97n rise=1 targ v(q_ref) val=$&half td=97n fall=1 > /dev/null
-meas tran tcq_ds_rise trig v(clk_ds) val=$&half td=49n rise=1 targ v(q_ds) val=$&half td=49n rise=1 > /dev/null
-meas tran tcq_ds_fall trig v(clk_ds) val=$&half td=97n rise=1 targ v(q_ds) val=$&half td=97n fall=1 > /dev/null
+
+* dff_ds_1's Q is timed only where it crosses: low at 49 ns and above half later for the rise,
+* high at 97 ns and below half later for the fall. A failed meas would void every figure of the
+* run, so a Q that never crosses is recorded as missed and the other figures still come out
+meas tran qds_at_rise find v(q_ds) at=49n > /dev/null
+meas tran qds_after_rise max v(q_ds) from=49n to=97n > /dev/null
+meas tran qds_at_fall find v(q_ds) at=97n > /dev/null
+meas tran qds_after_fall min v(q_ds) from=97n to=100n > /dev/null
+let ds_rose = 0
+if qds_at_rise < half
+  if qds_after_rise > half
+    let ds_rose = 1
+    meas tran tcq_ds_rise trig v(clk_ds) val=$&half td=49n rise=1 targ v(q_ds) val=$&half td=49n rise=1 > /dev/null
+  end
+end
+let ds_fell = 0
+if qds_at_fall > half
+  if qds_after_fall < half
+    let ds_fell = 1
+    meas tran tcq_ds_fall trig v(clk_ds) val=$&half td=97n rise=1 targ v(q_ds) val=$&half td=97n fall=1 > /dev/null
+  end
+end
 
 * held Q and the virtual rails
 meas tran q0_max_ds max v(q_ds) from=9.9n to=41.9n > /dev/null
@@ -80,8 +100,16 @@ echo raw vdd $&vdd > penalty.raw
 echo raw cycles 2 >> penalty.raw
 echo raw tcq_ref_rise $&tcq_ref_rise >> penalty.raw
 echo raw tcq_ref_fall $&tcq_ref_fall >> penalty.raw
-echo raw tcq_ds_rise $&tcq_ds_rise >> penalty.raw
-echo raw tcq_ds_fall $&tcq_ds_fall >> penalty.raw
+if ds_rose = 1
+  echo raw tcq_ds_rise $&tcq_ds_rise >> penalty.raw
+else
+  echo raw tcq_ds_rise_missed 1 >> penalty.raw
+end
+if ds_fell = 1
+  echo raw tcq_ds_fall $&tcq_ds_fall >> penalty.raw
+else
+  echo raw tcq_ds_fall_missed 1 >> penalty.raw
+end
 echo raw q0_max_ds $&q0_max_ds >> penalty.raw
 echo raw q1_min_ds $&q1_min_ds >> penalty.raw
 echo raw vvdd_min $&vvdd_min >> penalty.raw

@@ -499,29 +499,7 @@ proc retention::run {} {
 }
 
 proc retention::main {argv} {
-    if {[catch {
-        switch -- [lindex $argv 0] {
-            run {
-                if {[llength $argv] != 1} {
-                    error "usage: retention.tcl run"
-                }
-                set result [run]
-            }
-            reduce {
-                if {[llength $argv] != 2} {
-                    error "usage: retention.tcl reduce FOLDER"
-                }
-                set result [reduce [lindex $argv 1]]
-            }
-            default {
-                error "usage: retention.tcl run | reduce FOLDER"
-            }
-        }
-    } message]} {
-        puts stderr "retention: $message"
-        exit 1
-    }
-    report {*}$result
+    bench::command retention $argv
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -693,29 +693,7 @@ proc sleepleak::run {} {
 }
 
 proc sleepleak::main {argv} {
-    if {[catch {
-        switch -- [lindex $argv 0] {
-            run {
-                if {[llength $argv] != 1} {
-                    error "usage: sleepleak.tcl run"
-                }
-                set result [run]
-            }
-            reduce {
-                if {[llength $argv] != 2} {
-                    error "usage: sleepleak.tcl reduce FOLDER"
-                }
-                set result [reduce [lindex $argv 1]]
-            }
-            default {
-                error "usage: sleepleak.tcl run | reduce FOLDER"
-            }
-        }
-    } message]} {
-        puts stderr "sleepleak: $message"
-        exit 1
-    }
-    report {*}$result
+    bench::command sleepleak $argv
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -10,7 +10,7 @@ simulated for them. Row D was found while the dual-stack flop was built, rows E 
 characterised, and rows L to R in a review of the characteriser, the block check, the testbenches and
 their tests. Findings 14 and 15 come from a review of the sleep-current change to the design, which ran
 short probes on the extracted cells, and row S was found while the wake recovery search was built.
-Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to AC were
+Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to AF were
 found while the study and the redrawn cell were built.
 
 .. list-table::
@@ -332,10 +332,10 @@ found while the study and the redrawn cell were built.
      - The deck measures whether Q comes within 10% of its rail after wake before it measures when.
        The post prints every figure, with ``wake_ns = nan`` and the case named on stderr where Q never
        got there, and exits non-zero on a missing or garbled record. In the redrawn cell a stored 1
-       sits near VPWR through sleep, so the fault moved to the footer: with N5's VGND licons erased,
-       VGNDV stays at the keeper's level after wake and a stored 0 misses by its figure.
-     - The ``[[fault]]`` n5_contact with ``fails = "spec:retention_q0"``, and retention-4.1 to 4.6 and
-       5.3.
+       sits near VPWR through sleep, so the fault moved to the footer, N5's VGND licons erased, and
+       the penalty testbench catches it by its held-0 figure (row AF).
+     - The ``[[fault]]`` n5_contact with ``fails = "spec:held_q_disturbance"``, retention-4.1 to 4.6
+       and 5.3, and penalty-missed-1 to 5.
      - Yes.
    * - Q
      - The retention testbench read Q at the wake time with ``meas find at=``, which takes the time to
@@ -426,8 +426,8 @@ found while the study and the redrawn cell were built.
      - sleepleak.kit_ratio_worst with the binding row sleep_vs_kit at both corners; the breakdown
        against the total just past 1% and a dropped device (sleepleak-*), the worst state in both
        orders, and the kit flop against the characteriser's leakage deck.
-     - Yes. CHOSEN_TT of the kit at tt and CHOSEN_SS at ss in the commit's signoff run, so the row
-       holds at tt and stays open at ss (``signoff/pending``).
+     - Yes. 0.0403 of the kit at tt and 1.23 at ss in the commit's signoff run, so the row holds at
+       tt and stays open at ss (``signoff/pending``).
    * - 17
      - The release 1 dff_ds_1 loses data under device mismatch at ss: in the review's probe 3 of 8
        samples woke with the stored value inverted after an aligned sleep, and the run was voided
@@ -439,7 +439,7 @@ found while the study and the redrawn cell were built.
        with 30 samples at both corners.
      - The rows mismatch_q1 and mismatch_q0 of ``signoff/mistack.toml`` (``samples = 30``, both
        corners); mismatch-1 to 12 on the testbench's figures.
-     - Yes. CHOSEN_MISMATCH samples hold.
+     - Yes. All 30 samples hold at both corners in the commit's signoff run.
    * - U
      - The characteriser's hold sample moved D to its target after edge A's fall and back at the
        offset before edge B, so for a 1.5 ns D slew the data turned back before it reached its target
@@ -464,7 +464,7 @@ found while the study and the redrawn cell were built.
      - A schematic netlist has no junction areas. At ss 100 C the reverse-biased junctions of a
        cut-off cell carry most of its sleep current (a 0.90 um p drain leaks 2.0 pA), so the study's
        schematic of the drawn design read 0.09 of the kit at ss where its extraction reads
-       CHOSEN_SS.
+       1.23.
      - Wrong conclusion of the study at the slow corner.
      - The study judges sleep current at ss only on extractions and on variants of them, and marks
        schematic figures as floors.
@@ -490,7 +490,7 @@ found while the study and the redrawn cell were built.
      - Yes.
    * - Z
      - The redrawn flop's sleep power at tt is about 0.5 pW, where gmin 1e-15 across its junctions is
-       no longer negligible: the sleep figure moves GMIN_TT from gmin 1e-15 to 1e-16.
+       no longer negligible: the sleep figure moves 5.7% from gmin 1e-15 to 1e-16.
      - The specification row sleep_leakage_gmin misses at tt.
      - None in this release: the row compares 1e-15 with 1e-16, which the specification fixes, and the
        1e-15 figure is the higher, so the kit ratio errs on the safe side.
@@ -506,7 +506,7 @@ found while the study and the redrawn cell were built.
      - The row clk_cap_ratio of ``signoff/mistack.toml``.
      - Yes.
    * - AB
-     - Asleep at tt the redrawn flop's VVDD climbs above VPWR: 1.88 V after 3 ms in the retention
+     - Asleep at tt the redrawn flop's VVDD climbs above VPWR: 1.89 V after 3 ms in the retention
        testbench and 1.90 V in a deck of the cell alone. Every current at the node is of femtoamps
        (P5's three fingers carry 24 fA each), so a few femtoamps that the models give move it; the
        largest one other than a channel's at the end of that sleep was 12 fA of GIDL in MP6A. The
@@ -518,13 +518,47 @@ found while the study and the redrawn cell were built.
      - Yes, for the levels; nothing checks that VVDD stays below VPWR.
    * - AC
      - When a flop holding 0 goes to sleep at tt, SLEEPB's 100 ps fall couples through the footer's
-       gate into VGNDV, and Q follows it down to -0.23 V (retention testbench and the second deck of
-       tests/bench_figures.test, run of 2026-12-21).
-     - A brief undershoot on the output. At 0.23 V the n junctions of the fanout stay far from
+       gate into VGNDV, and Q follows it down to -0.23 V with SLEEPB aligned and -0.25 V with it 2 ns
+       early or late (retention testbench, and -0.23 V in the second deck of
+       tests/bench_figures.test, runs of 2026-12-21).
+     - A brief undershoot on the output. At 0.25 V the n junctions of the fanout stay far from
        conduction, and a receiver reads 0.
      - None in this release; a SLEEPB driver with slower edges makes it smaller.
      - No test bounds it; the retention testbench's waveforms show it.
      - No.
+   * - AD
+     - With the clock inverter's pull-up narrowed, the sleepleak testbench failed its own settle check at
+       tt: a chained flop's node moved 10.7 uV over the last 10 ms of the 20 s sleep, against 10 uV.
+       After a 40 s sleep the nodes moved by as much, while their levels at 20 s and at 40 s agreed to
+       six digits: the movement was the solver's step-to-step noise at the default reltol of 1e-3, not
+       a drift.
+     - Every sleep row at tt void, from numerical noise.
+     - The deck runs at reltol 1e-4, where those nodes move by under 3 uV and the supply currents
+       agree with reltol 1e-3 within 0.1%.
+     - The sleepleak settle check, still 10 uV over the last 10 ms.
+     - Yes.
+   * - AE
+     - Under a D toggling at 50 MHz in sleep at tt, the redrawn flop's VVDD rises to 1.93 V, 0.13 V above
+       VPWR, and its VGNDV holding a 0 creeps up by about 0.1 mV/us: 0.105 mV/us over the last 10 us
+       after 120 us of toggling, 0.0985 after 160 us and 0.0906 after 200 us. Both rails are held by
+       femtoamps in sleep, and the master's node m, which drives gates on the retained rails, is the
+       one path from D to them; the mechanism was not traced further.
+     - The retention testbench's toggling case failed the settled row at 120 us of toggling.
+     - The toggling case runs 180 us, where the drift is 0.0932 mV/us at tt. What the rails do
+       under milliseconds of toggling was not run.
+     - The row settled of ``signoff/mistack.toml``, on the toggling case's drift.
+     - Yes, up to 180 us of toggling.
+   * - AF
+     - With N5's VGND licons erased in the redrawn cell, the fault was not caught by a figure. The
+       retention testbench at ss stopped on a toggling that did not settle (VGNDV drifting 0.25 mV/us),
+       so retention_q0 had no value there, and the penalty testbench timed a Q that never fell with a
+       meas that failed, which voided every figure of its run.
+     - False catch or no catch: a void run stood in for a measured miss, as in row P.
+     - The penalty deck times dff_ds_1's Q only where it crosses half of vdd and otherwise records
+       the edge as missed; the post prints the clock-to-Q figures as nan, names the edge, and prints
+       the rest. The fault is caught by held_q_disturbance, whose held 0 sits far above VGND.
+     - penalty-missed-1 to 5; the ``[[fault]]`` n5_contact of ``signoff/mistack.toml``.
+     - Yes.
 
 Not faults
 ----------

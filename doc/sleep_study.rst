@@ -151,11 +151,11 @@ Candidates
      - 2.07 / 2.10
    * - hvt stacks, master collapsing (chosen)
      - drawn, 37 sites
-     - CHOSEN_SLEEP
-     - CHOSEN_MARGIN
-     - CHOSEN_MISMATCH
-     - CHOSEN_WAKE
-     - CHOSEN_TCQ
+     - 0.0403 / 1.23
+     - 0.478 / 0.594
+     - 30 / 30
+     - 0.051 / 0.051
+     - 2.02 / 2.08
    * - the chosen cell, header always on, no header keeper
      - drawn, varied
      - 0.0425 / 1.11
@@ -191,18 +191,18 @@ retention testbench on that extraction, whose layout was not kept). With the mas
 inverter collapsing behind their own sleep switches, D moves no charge on the retained rails, and
 every retention row holds with a wide margin. The collapsing master costs junction leakage at ss,
 since its floating nodes reverse-bias every junction of the six devices: the drawn cell with the
-master retained read 1.04 of the kit at ss, and the chosen cell reads CHOSEN_SS.
+master retained read 1.04 of the kit at ss, and the chosen cell reads 1.23.
 
 Chosen design
 -------------
 
 The chosen design is the one drawn with a collapsing master: every off pull-up on the retained rails
 an hvt stack, the master and latch pull-ups and the clock inverter's at 0.45 um, one keeper on each
-side, and a header and footer wide enough for the core's edges. Against release 1 it draws CHOSEN_TT_GAIN less at tt and
-CHOSEN_SS_GAIN less at ss, holds every mismatch sample at both corners, wakes in CHOSEN_WAKE_SHORT,
-and its CLK-to-Q against dff_1 falls from 2.16 to CHOSEN_TCQ_TT at tt.
+side, and a header and footer wide enough for the core's edges. Against release 1 it draws 9.3
+times less at tt and 5.1 times less at ss, holds every mismatch sample at both corners, wakes in
+0.05 ns at both corners, and its CLK-to-Q against dff_1 falls from 2.16 to 2.02 at tt.
 
-It still draws CHOSEN_SS times the kit flop at ss 100 C, so the specification row ``sleep_vs_kit``
+It still draws 1.23 times the kit flop at ss 100 C, so the specification row ``sleep_vs_kit``
 stays open for that corner. What remains at ss is almost all junction leakage: the keepers' four
 ends, reverse-biased by the whole supply in sleep, the collapsing master's six devices, and the p
 drains of the wide clock buffer and output driver. The variants of the drawn cell show the next step:

@@ -197,6 +197,51 @@ test penalty-raw-2 {a garbled record fails the post} -body {
     list $status $output [llength [split $errors \n]] [string match "*cannot read*tcq_ds_fall*" $errors]
 } -result {1 {} 1 1}
 
+# dff_ds_1's Q that never crosses half of vdd. The cases are tt.txt with records replaced as
+# the deck writes them; penalty_run_with writes such a copy into the scratch folder
+
+proc penalty_run_with {map} {
+    global penalty_cases penalty_post
+    set folder [penalty_scratch]
+    set text [string map $map [penalty_read [file join $penalty_cases tt.txt]]]
+    set name [file join $folder case.txt]
+    set channel [open $name w]
+    puts -nonewline $channel $text
+    close $channel
+    penalty_run $penalty_post [file normalize $name]
+}
+
+test penalty-missed-1 {a fall that Q never made gives nan clock-to-Q figures, the others, and a note} -body {
+    lassign [penalty_run_with {"raw tcq_ds_fall 4.96862E-10" "raw tcq_ds_fall_missed 1"}] status output errors
+    set figures [penalty_printed $output]
+    list $status [dict get $figures tcq_ratio] [dict get $figures tcq_ds_fall_ps] \
+        [dict get $figures tcq_ds_rise_ps] [string is double -strict [dict get $figures disturb_frac]] \
+        [string match "*did not fall*tcq_ds_fall is not measured*" $errors] [llength [split $errors \n]]
+} -result {0 nan nan 566.29 1 1 1}
+
+test penalty-missed-2 {a rise that Q never made is named in its own right} -body {
+    lassign [penalty_run_with {"raw tcq_ds_rise 5.6629E-10" "raw tcq_ds_rise_missed 1"}] status output errors
+    set figures [penalty_printed $output]
+    list $status [dict get $figures tcq_ratio] [dict get $figures tcq_ds_rise_ps] \
+        [dict get $figures tcq_ds_fall_ps] [string match "*did not rise*tcq_ds_rise*" $errors]
+} -result {0 nan nan 496.862 1}
+
+test penalty-missed-3 {a missed record other than 1 fails the post} -body {
+    lassign [penalty_run_with {"raw tcq_ds_fall 4.96862E-10" "raw tcq_ds_fall_missed 2"}] status output errors
+    list $status $output [string match "*tcq_ds_fall_missed is 2, expected 1*" $errors]
+} -result {1 {} 1}
+
+test penalty-missed-4 {an edge both timed and missed fails the post} -body {
+    lassign [penalty_run_with {"raw tcq_ds_fall 4.96862E-10" "raw tcq_ds_fall 4.96862E-10\nraw tcq_ds_fall_missed 1"}] \
+        status output errors
+    list $status $output [string match "*both present*" $errors]
+} -result {1 {} 1}
+
+test penalty-missed-5 {an edge neither timed nor missed fails the post} -body {
+    lassign [penalty_run_with {"raw tcq_ds_rise 5.6629E-10\n" ""}] status output errors
+    list $status $output [string match "*tcq_ds_rise is missing*" $errors]
+} -result {1 {} 1}
+
 # second measurement of the reference flop at tt
 
 test penalty-check-1 {clock-to-Q of dff_1 from the deck agrees with its waveform within 2%} -body {

@@ -750,8 +750,8 @@ test retention-5.3 "the deck's nearest Q after wake and its reached flag agree w
 # CLK low, SLEEP rises and SLEEPB falls at the bench's sleep time over the bench's edge, and both
 # rails are read at the bench's wake time. The bench also steps D three times in sleep and drives
 # the capture chain, which the second deck leaves out; in the run of 2026-12-21 on the extracted
-# cell that moved the rails by 17 mV (VVDD) and 12 mV (VGNDV), so each must agree within 30 mV,
-# a tenth of VGNDV's level that a factor of 2 or a swap of the rails would pass by far
+# cell the two differed by 9 mV (VVDD) and 7 mV (VGNDV), so each must agree within 30 mV,
+# where a factor of 2 in VGNDV (some 0.24 V) or a swap of the two rails would miss by far
 proc retention_rails_deck {} {
     global retention_root
     set folder [retention_scratch]
