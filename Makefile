@@ -15,8 +15,8 @@ LAYOUT_LIB := $(wildcard layout/*.tcl) tech/template.tcl flow/layout.tcl
 
 all: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.mag) \
      build/layout/lef/mistack_site.lef $(CELLS:%=build/verilog/%.v) build/extracted/.done \
-     build/block/shift32.gds build/block/netlist/shift32.v build/char/.done \
-     build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+     build/block/shift32.gds build/block/netlist/shift32.v build/block/netlist/shift32_kit.v build/char/.done \
+     build/extracted/kit.done build/block/timing.rpt
 
 build/cdl/%.cdl: $$(call schematic,%) flow/cdl.tcl
 	tclsh flow/cdl.tcl -out build/cdl $*
@@ -43,18 +43,26 @@ build/extracted/.done: $(CELLS:%=build/cdl/%.cdl) $(CELLS:%=build/layout/mag/%.m
 	signoff extract $(CONFIG) $(CELLS)
 	touch $@
 
-# the kit's flop, for the leakage deck's check against the kit's Liberty (tests/char_leakage.test)
-build/extracted/sky130_fd_sc_hd__dfxtp_1.spice: build/extracted/.done
-	signoff extract $(CONFIG) sky130_fd_sc_hd__dfxtp_1
+# the kit's cells of the sleepleak and blocksleep testbenches, of the leakage deck's check against
+# the kit's Liberty (tests/char_leakage.test) and of the always-on comparison (study/always_on.tcl)
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__buf_2 \
+	sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__lpflow_inputiso1p_1
+build/extracted/kit.done: build/extracted/.done
+	signoff extract $(CONFIG) $(KIT_CELLS)
+	touch $@
 
-build/block/netlist/shift32.v: block/netlist.tcl
+build/block/netlist/shift32.v build/block/netlist/shift32_kit.v &: block/netlist.tcl
 	@mkdir -p build/block/netlist
-	tclsh block/netlist.tcl $@
+	tclsh block/netlist.tcl build/block/netlist/shift32.v build/block/netlist/shift32_kit.v
 
 build/block/shift32.odb: block/shift32.v block/flow.tcl $(CELLS:%=build/layout/mag/%.mag) build/layout/lef/mistack_site.lef
 	@mkdir -p build/block
 	openroad -exit block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
 	@grep "^flow: done" build/block/flow.log
+
+# clock skew and slack of the routed block, from its extracted wiring
+build/block/timing.rpt: build/block/shift32.odb build/char/.done block/timing.tcl
+	openroad -exit block/timing.tcl > $@ 2>&1 || { tail -20 $@; rm -f $@; exit 1; }
 
 build/block/shift32.gds: build/block/shift32.odb block/gds.tcl
 	$(MAGIC) block/gds.tcl > build/block/gds.log 2>&1 || { tail -5 build/block/gds.log; exit 1; }
@@ -68,6 +76,7 @@ views: all
 	mkdir -p views/lib
 	cp build/char/lib/*.lib views/lib/
 	cp build/block/netlist/shift32.v block/shift32.v
+	cp build/block/netlist/shift32_kit.v block/shift32_kit.v
 
 # both run even when the first fails, so one CI pass reports everything
 test: all

@@ -24,14 +24,17 @@ step read {
 }
 
 step floorplan {
-    initialize_floorplan -site mistack_site -utilization 35 -aspect_ratio 1.0 -core_space 4.08
+    initialize_floorplan -site mistack_site -utilization 65 -aspect_ratio 1.0 -core_space 4.08
     source [file join $platform make_tracks.tcl]
     place_pins -hor_layers met3 -ver_layers met2
 }
 
-# taps at most 14 um apart along each row keep every cell within 15 um of a well tie
+# tapcell puts taps twice its distance apart in a row, the next row staggered by the distance, so
+# every cell is within 9 um of a well tie along its row. The stretch between two taps then holds one
+# retention flop (17.02 um) and a site; at 14 um the 27.5 um stretches still held one flop each, and
+# at 65% utilisation there were fewer stretches than flops
 step taps {
-    tapcell -distance 14 -tapcell_master mistack_tap_1
+    tapcell -distance 9 -tapcell_master mistack_tap_1
 }
 
 step power {
@@ -51,8 +54,8 @@ step power {
 }
 
 step place {
-    global_placement -density 0.6
-    detailed_placement
+    global_placement -density 0.7
+    detailed_placement -max_displacement {200 20}
     filler_placement {mistack_fill_2 mistack_fill_1}
     check_placement -verbose
 }

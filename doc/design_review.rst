@@ -11,7 +11,9 @@ characterised, and rows L to R in a review of the characteriser, the block check
 their tests. Findings 14 and 15 come from a review of the sleep-current change to the design, which ran
 short probes on the extracted cells, and row S was found while the wake recovery search was built.
 Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to AF were
-found while the study and the redrawn cell were built.
+found while the study and the redrawn cell were built. Finding 13, on the block's sleep power, was added
+to the first review later, and rows AG to AJ were found while the always-on cells and shift32 were
+redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +156,24 @@ found while the study and the redrawn cell were built.
      - Yes for the sleepleak testbench, whose test feeds it an operating point that lost its state (held
        = 0, and the point is not used), and for the characteriser, whose tests feed it operating points
        that lost Q and the master's value (char-leakage-2 and 3), which must fail.
+   * - 13
+     - A sleeping shift32 leaks mostly through the cells that stay powered, not its flops. Each release 1
+       buf_4 of the trees drew 0.9 to 1.7 nW at tt with its ``pfet_01v8`` pull-ups, so the fifteen tree
+       buffers drew over a hundred times the 32 sleeping flops. The dff_1 input register (1.3 to 1.7 nW at
+       tt, 7.7 to 9.9 nW at ss), the output inverter and buf_2 add more. Even with every flop and tree
+       buffer at zero, a bank that counted those cells could not come below a register of kit flops with
+       five clkbuf_4 and a buf_2, and no row held the comparison.
+     - The block's sleep comparison with the kit can never pass.
+     - The always-on cells (inv_1, buf_2, buf_4) are forced stacks with ``pfet_01v8_hvt`` pull-ups; the
+       isolation cell's off devices in sleep are already an n stack. shift32's SLEEP and SLEEPB trees are
+       buf_2, the clock tree buf_4. The blocksleep testbench compares the bank (the 32 retention flops and
+       every cell that serves them, the output path included) with the same bank of kit cells, and
+       prints the dff_1 input register and the tie cells on lines of their own, out of the bank on both
+       sides. Its rows are in ``signoff/mistack.toml`` until they are locked.
+     - blocksleep's breakdown by cell kind, which must sum to the total within 1%; the rows
+       block_sleep_vs_kit and block_sleep_held; tests/blocksleep.test; the always-on cells against the
+       kit's in ``doc/always_on.rst`` (study/always_on.tcl, tests/always_on.test).
+     - Yes.
    * - A
      - A sleeping flop holds Q at a reduced swing (near 1.3 V or 0.55 V at tt). The serial output leaves the
        block through a buf_2 on the true rails, and an awake gate reading such a Q draws about 317 nA at tt
@@ -559,6 +579,43 @@ found while the study and the redrawn cell were built.
        the rest. The fault is caught by held_q_disturbance, whose held 0 sits far above VGND.
      - penalty-missed-1 to 5; the ``[[fault]]`` n5_contact of ``signoff/mistack.toml``.
      - Yes.
+   * - AG
+     - The retention flop's hvtp block reaches its VPWR and right edges and starts 1.865 um inside its
+       left edge. Two flops in neighbouring rows, one mirrored in x or offset by four sites, leave their
+       blocks 0.025 or 0.05 um apart corner to corner, under the 0.38 um spacing (hvtp.2). The abutment
+       check's sample found it once the redrawn always-on cells changed the sample.
+     - DRC error in some legal placements of the flop.
+     - The forced-stack cells keep their hvtp 0.38 um inside every edge, so they clear the flop and each
+       other in any placement. The flop is not redrawn in this release: lowering its p strips by
+       0.135 um, to keep its block 0.19 um inside every edge, broke its band wiring (li.3, licon.14 and
+       poly.4 errors).
+     - signoff's abutment check, open in ``signoff/pending``; the routed check on shift32, whose
+       placement holds no such pair.
+     - Yes, failing.
+   * - AH
+     - At 65% utilisation shift32 did not place: the taps, 28 um apart in a row, left stretches of
+       27.5 um that hold one 17.02 um retention flop each, and the 15 rows had 30 such stretches for 32
+       flops (DPL-0036).
+     - The block cannot be built at a real block's utilisation.
+     - Taps 18 um apart in a row (tapcell distance 9), so that each stretch holds one flop and a site.
+     - signoff's routed check on shift32 at 70% utilisation.
+     - Yes.
+   * - AI
+     - On the extracted netlists the forced-stack buffers leak about as much as the kit's, not less:
+       buf_4 with A low drew 10.3 pW at tt, against 1.5 pW for its schematic, because the reverse-biased
+       p junctions of its wide strips carry the current once the stacks are cut.
+     - A bank of always-on cells costs about what the kit's cells cost, cell for cell.
+     - The SLEEP and SLEEPB trees use buf_2, whose junctions are half of buf_4's; only the clock tree
+       takes buf_4.
+     - study/always_on.tcl on the extracted cells; always-on-1 and 2 against the Liberty.
+     - Yes.
+   * - AJ
+     - Awake with A and SLEEPB high, the isolation cell's ``pfet_01v8`` pull-ups are off and it draws
+       858 pW at tt and 4.8 nW at ss, against 4.3 and 9.3 pW for the kit's lpflow_inputiso1p_1.
+     - Awake leakage of the block, not of the sleeping bank.
+     - None in this release; forced-stack pull-ups would bring it to the others' level.
+     - study/always_on.tcl.
+     - No test bounds it.
 
 Not faults
 ----------

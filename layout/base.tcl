@@ -5,6 +5,7 @@ namespace eval lay {
     variable cell ""
     variable width 0
     variable hints {}
+    variable hvt 0
     variable ports {}
     variable generator ""
 }
@@ -80,6 +81,8 @@ proc lay::cell_begin {name sites source} {
     variable hints
     variable ports
     variable generator
+    variable hvt
+    set hvt 0
     set cell $name
     set width [expr {$sites * [rule site_width]}]
     set hints {}

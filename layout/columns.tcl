@@ -149,3 +149,28 @@ proc lay::tie_pair {} {
     rail_contact p [col 4] [rule logic_pfet_width]
     strips 2 4
 }
+
+# gates of forced-stack cells: every p channel is pfet_01v8_hvt
+proc lay::stack_gates {indices nwidth pwidth} {
+    lassign [strip_span p $pwidth] y1 y2
+    set half [expr {[rule logic_length] / 2.0}]
+    foreach index $indices {
+        full_gate $index $nwidth $pwidth
+        rect pfethvt [expr {[col $index] - $half}] $y1 [expr {[col $index] + $half}] $y2
+    }
+}
+
+# a forced-stack cell keeps its hvtp block hvtp_edge_inset inside every edge, so that it clears
+# any neighbour's block, abutted or flipped, whatever the placement; its p strips hang from
+# hvt_pdiff_top to leave room above them
+proc lay::hvt_cell {} {
+    variable hvt
+    set hvt 1
+}
+
+proc lay::hvt_block {pwidth} {
+    variable width
+    set inset [rule hvtp_edge_inset]
+    set bottom [expr {[p_top] - $pwidth - [rule hvtp_gate_enclosure]}]
+    hint HVTP $inset $bottom [expr {$width - $inset}] [expr {[height] - $inset}]
+}

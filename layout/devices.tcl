@@ -7,18 +7,25 @@ template::require {
     m1_mcon_enclosure m1_mcon_enclosure_end
 }
 
-# vertical extent of a strip: n strips grow up from ndiff_bottom, p strips down from pdiff_top
+# vertical extent of a strip: n strips grow up from ndiff_bottom, p strips down from pdiff_top, or
+# from hvt_pdiff_top in a forced-stack cell
+proc lay::p_top {} {
+    variable hvt
+    return [rule [expr {$hvt ? "hvt_pdiff_top" : "pdiff_top"}]]
+}
+
 proc lay::strip_span {row width} {
     check_width $row $width
     switch -- $row {
         n {return [list [rule ndiff_bottom] [expr {[rule ndiff_bottom] + $width}]]}
-        p {return [list [expr {[rule pdiff_top] - $width}] [rule pdiff_top]]}
+        p {return [list [expr {[p_top] - $width}] [p_top]]}
         default {error "unknown row $row (n or p)"}
     }
 }
 
 proc lay::check_width {row width} {
-    set limit [rule [expr {$row eq "p" ? "p_finger_max" : "n_finger_max"}]]
+    variable hvt
+    set limit [rule [expr {$row eq "n" ? "n_finger_max" : $hvt ? "hvt_p_finger_max" : "p_finger_max"}]]
     if {![string is double -strict $width]} {
         error "$row finger width $width is not a number"
     }

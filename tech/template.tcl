@@ -62,6 +62,11 @@ namespace eval template {
         m1_mcon_enclosure_end   0.06
         nwell_pdiff_enclosure   0.18
         nwell_ndiff_spacing     0.34
+        hvtp_spacing            0.38
+        hvtp_edge_inset         0.38
+        hvtp_gate_enclosure     0.18
+        hvt_pdiff_top           3.52
+        hvt_p_finger_max        1.30
         implant_diff_enclosure  0.125
         implant_width           0.38
 
@@ -109,6 +114,13 @@ namespace eval template {
 #   implant_width            nsdm.2 and psdm.2, also the strip of a tap's rail edges
 #   n_finger_max             nwell_bottom - nwell_ndiff_spacing - ndiff_bottom
 #   p_finger_max             pdiff_top - nwell_pdiff_enclosure - nwell_bottom
+#   hvtp_spacing             hvtp.2, also hvtp.1's width
+#   hvtp_edge_inset          hvtp.2: a forced-stack cell keeps its hvtp this far inside each edge,
+#                            because the retention flop's block reaches its VPWR and right edges
+#   hvtp_gate_enclosure      hvtp.3
+#   hvt_pdiff_top            cell_height - hvtp_edge_inset - hvtp_gate_enclosure, the p strips of a
+#                            cell with hvt pull-ups
+#   hvt_p_finger_max         hvt_pdiff_top - nwell_pdiff_enclosure - nwell_bottom
 #   gmin                     siemens, in every deck, bench and [spice] options
 #   slew_N, load_N           characterisation grid, 20% to 80% input slew in ns and load in fF
 #   constraint_slew_N        data and clock slews of the setup and hold tables, ns
@@ -132,6 +144,9 @@ proc template::check {table} {
         cell_height  {$tracks * $track_pitch}
         n_finger_max {$nwell_bottom - $nwell_ndiff_spacing - $ndiff_bottom}
         p_finger_max {$pdiff_top - $nwell_pdiff_enclosure - $nwell_bottom}
+        hvtp_edge_inset {$hvtp_spacing}
+        hvt_pdiff_top {$cell_height - $hvtp_edge_inset - $hvtp_gate_enclosure}
+        hvt_p_finger_max {$hvt_pdiff_top - $nwell_pdiff_enclosure - $nwell_bottom}
     }
     dict for {name formula} $derived {
         foreach used [regexp -all -inline {\$[a-z_]+} $formula] {
@@ -145,7 +160,7 @@ proc template::check {table} {
             error "rule table: no entry $name"
         }
         if {abs([dict get $table $name] - [expr $formula]) > 1e-9} {
-            error "rule table: $name is [dict get $table $name], expected [expr $formula]"
+            error "rule table: $name is [dict get $table $name], expected [format %.10g [expr $formula]]"
         }
     }
     return $table

@@ -62,9 +62,9 @@ foreach {index cell ports devices} {
     3 mistack_fill_2 {VPWR VGND VPB VNB} 0
     4 mistack_dff_1 {CLK D Q VPWR VGND VPB VNB} 26
     5 mistack_dff_ds_1 {CLK D SLEEP SLEEPB Q VPWR VGND VPB VNB} 38
-    6 mistack_inv_1 {A Y VPWR VGND VPB VNB} 2
-    7 mistack_buf_2 {A X VPWR VGND VPB VNB} 6
-    8 mistack_buf_4 {A X VPWR VGND VPB VNB} 12
+    6 mistack_inv_1 {A Y VPWR VGND VPB VNB} 4
+    7 mistack_buf_2 {A X VPWR VGND VPB VNB} 12
+    8 mistack_buf_4 {A X VPWR VGND VPB VNB} 20
     9 mistack_tiehi {HI VPWR VGND VPB VNB} 2
     10 mistack_tielo {LO VPWR VGND VPB VNB} 2
     11 mistack_isonand_1 {A SLEEPB Y VPWR VGND VPB VNB} 4

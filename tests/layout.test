@@ -63,6 +63,17 @@ test layout-4 {two-finger devices, one of sleep length, draw clean between taps}
     row_drc $outdir mistack_fingers
 } -result 0
 
+test layout-9 {a forced-stack cell at the largest fingers, its hvtp inside every edge, draws clean between taps} -body {
+    lassign [draw mistack_stack_finger $outdir MISTACK_GENERATOR [file join $root tests cases stack_finger.tcl]] code output
+    if {$code} {error $output}
+    row_drc $outdir mistack_stack_finger
+} -result 0
+
+test layout-10 {a forced-stack p finger one grid step past its largest is refused} -body {
+    lassign [draw mistack_stack_finger $outdir.stack MISTACK_GENERATOR [file join $root tests cases stack_finger.tcl] MISTACK_STEP 1] code output
+    list $code [regexp {p finger width 1.305 exceeds the strip's largest finger 1.3} $output]
+} -result {1 1}
+
 test layout-6 {the dual-stack flop at the top of every sleep-width range draws clean between taps} -body {
     lassign [draw mistack_dff_ds_1 $outdir MISTACK_SIZES {p5 1.0 keeper_n 0.84 keeper_p 0.84 n5 1.45 p5x 1.0 n5x 1.0}] code output
     if {$code} {error $output}

@@ -58,6 +58,14 @@ test template-6 {a largest finger one grid step past its derivation is refused} 
     load_edited {^(\s+p_finger_max\s+)1\.625$} {\11.63}
 } -returnCodes error -match glob -result {*p_finger_max is 1.63, expected 1.625*}
 
+test template-9 {a forced-stack strip top one grid step past its derivation is refused} -body {
+    load_edited {^(\s+hvt_pdiff_top\s+)3\.52$} {\13.525}
+} -returnCodes error -match glob -result {*hvt_pdiff_top is 3.525, expected 3.52*}
+
+test template-10 {a forced-stack largest finger one grid step past its derivation is refused} -body {
+    load_edited {^(\s+hvt_p_finger_max\s+)1\.30$} {\11.305}
+} -returnCodes error -match glob -result {*hvt_p_finger_max is 1.305, expected 1.3*}
+
 test template-7 {a height that is not twelve tracks is refused} -body {
     load_edited {^(\s+cell_height\s+)4\.08$} {\14.42}
 } -returnCodes error -match glob -result {*cell_height is 4.42*}

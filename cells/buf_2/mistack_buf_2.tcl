@@ -1,27 +1,33 @@
-# buffer: n1 | A | VDD . n1 | X | n1 | VDD, the supply column widened so A's pad clears the next gate
+# forced-stack buffer: n1 | A | . | A | VDD | n1 . n1 | X | n1 . n1 | VDD, every pull-up a stack of
+# two pfet_01v8_hvt and every pull-down a stack of two nfet_01v8; the stacks' inner nodes have no contact
 
-lay::cell_begin mistack_buf_2 6 $lay::generator_path
+set nwidth 0.65
+set pwidth 1.00
+
+lay::cell_begin mistack_buf_2 8 $lay::generator_path
 lay::implants
+lay::hvt_cell
+lay::hvt_block $pwidth
 
-lay::strips 2 9
-lay::output 2
-lay::full_gate 3
-lay::gate_pad [lay::col 3] [lay::col 4] 1.87
-lay::supply 4
-lay::full_gate 6
-lay::output 7
-lay::full_gate 8
-lay::supply 9
+lay::strips 2 14 $nwidth $pwidth
+lay::output 2 $nwidth $pwidth
+lay::supply 6 $nwidth $pwidth
+lay::output 10 $nwidth $pwidth
+lay::supply 14 $nwidth $pwidth
+lay::stack_gates {3 5 7 9 11 13} $nwidth $pwidth
 
-# both output gates on one bar under X, padded beside the A pad and wired back to n1
-lay::gate_pad [lay::col 6] [lay::col 5] 1.19
-lay::poly_bar [lay::col 6] [lay::col 8] 2.55
-lay::li_line 1.19 [lay::col 2] [lay::col 5]
-
-# pins reach the li1 grid lines at columns 5 and 7
+# input stage, padded over its inner node
+lay::poly_bar [lay::col 3] [lay::col 5] 1.87
+lay::pad [lay::col 4] 1.87
 lay::li_line 1.87 [lay::col 4] [lay::col 5]
 
+# output stage on one bar, padded over an inner node and wired back to n1
+lay::poly_bar [lay::col 7] [lay::col 13] 1.53
+lay::pad [lay::col 8] 1.53
+lay::li_line 1.53 [lay::col 2] [lay::col 8]
+lay::li_line 1.87 [lay::col 10] [lay::col 11]
+
 lay::pin A locali [expr {[lay::col 5] - 0.085}] 1.785 [expr {[lay::col 5] + 0.085}] 1.955 input signal
-lay::pin X locali [expr {[lay::col 7] - 0.085}] 1.445 [expr {[lay::col 7] + 0.085}] 1.615 output signal
+lay::pin X locali [expr {[lay::col 11] - 0.085}] 1.785 [expr {[lay::col 11] + 0.085}] 1.955 output signal
 lay::supply_ports
 lay::cell_end $outdir

@@ -4,201 +4,320 @@ K {}
 V {}
 S {}
 E {}
-T {input inverter} -60 -500 0 0 0.3 0.3 {}
-T {output inverter} 420 -500 0 0 0.3 0.3 {}
-N 20 -420 20 -290 {lab=VPWR}
-N 20 -110 20 20 {lab=VGND}
-N 20 -260 40 -260 {lab=VPB}
-N 20 -140 40 -140 {lab=VNB}
-N -20 -260 -20 -200 {lab=A}
-N -20 -200 -20 -140 {lab=A}
-N -60 -200 -20 -200 {lab=A}
+T {forced-stack tree buffer} -60 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -360 0 0 {name=MP1A
+L=0.15
+W=1.3
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -260 0 0 {name=MP1B
+L=0.15
+W=1.3
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MN1B
+L=0.15
+W=0.7
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MN1A
+L=0.15
+W=0.7
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 20 -420 20 -390 {lab=VPWR}
+N 20 -330 20 -310 {lab=pm1}
+N 20 -310 20 -290 {lab=pm1}
+N 20 -310 60 -310 {lab=pm1}
+C {devices/lab_pin.sym} 60 -310 0 1 {name=l1 lab=pm1}
 N 20 -230 20 -200 {lab=n1}
 N 20 -200 20 -170 {lab=n1}
+N 20 -110 20 -90 {lab=nm1}
+N 20 -90 20 -70 {lab=nm1}
+N 20 -90 60 -90 {lab=nm1}
+C {devices/lab_pin.sym} 60 -90 0 1 {name=l2 lab=nm1}
+N 20 -10 20 20 {lab=VGND}
+N -20 -360 -20 -260 {lab=A}
+N -20 -260 -20 -200 {lab=A}
+N -20 -200 -20 -140 {lab=A}
+N -20 -140 -20 -40 {lab=A}
 N 20 -200 60 -200 {lab=n1}
-N 260 -420 260 -290 {lab=VPWR}
-N 260 -110 260 20 {lab=VGND}
-N 260 -260 280 -260 {lab=VPB}
-N 260 -140 280 -140 {lab=VNB}
-N 220 -260 220 -200 {lab=A}
-N 220 -200 220 -140 {lab=A}
-N 180 -200 220 -200 {lab=A}
-N 260 -230 260 -200 {lab=n1}
-N 260 -200 260 -170 {lab=n1}
-N 260 -200 300 -200 {lab=n1}
-N 500 -420 500 -290 {lab=VPWR}
-N 500 -110 500 20 {lab=VGND}
-N 500 -260 520 -260 {lab=VPB}
-N 500 -140 520 -140 {lab=VNB}
-N 460 -260 460 -200 {lab=n1}
-N 460 -200 460 -140 {lab=n1}
-N 420 -200 460 -200 {lab=n1}
-N 500 -230 500 -200 {lab=X}
-N 500 -200 500 -170 {lab=X}
-N 500 -200 540 -200 {lab=X}
-N 740 -420 740 -290 {lab=VPWR}
-N 740 -110 740 20 {lab=VGND}
-N 740 -260 760 -260 {lab=VPB}
-N 740 -140 760 -140 {lab=VNB}
-N 700 -260 700 -200 {lab=n1}
-N 700 -200 700 -140 {lab=n1}
-N 660 -200 700 -200 {lab=n1}
-N 740 -230 740 -200 {lab=X}
-N 740 -200 740 -170 {lab=X}
-N 740 -200 780 -200 {lab=X}
-N 980 -420 980 -290 {lab=VPWR}
-N 980 -110 980 20 {lab=VGND}
-N 980 -260 1000 -260 {lab=VPB}
-N 980 -140 1000 -140 {lab=VNB}
-N 940 -260 940 -200 {lab=n1}
-N 940 -200 940 -140 {lab=n1}
-N 900 -200 940 -200 {lab=n1}
-N 980 -230 980 -200 {lab=X}
-N 980 -200 980 -170 {lab=X}
-N 980 -200 1020 -200 {lab=X}
-N 1220 -420 1220 -290 {lab=VPWR}
-N 1220 -110 1220 20 {lab=VGND}
-N 1220 -260 1240 -260 {lab=VPB}
-N 1220 -140 1240 -140 {lab=VNB}
-N 1180 -260 1180 -200 {lab=n1}
-N 1180 -200 1180 -140 {lab=n1}
-N 1140 -200 1180 -200 {lab=n1}
-N 1220 -230 1220 -200 {lab=X}
-N 1220 -200 1220 -170 {lab=X}
-N 1220 -200 1260 -200 {lab=X}
-N -200 -420 20 -420 {lab=VPWR}
-N -200 20 20 20 {lab=VGND}
-N 20 -420 260 -420 {lab=VPWR}
-N 20 20 260 20 {lab=VGND}
-N 260 -420 500 -420 {lab=VPWR}
-N 260 20 500 20 {lab=VGND}
-N 500 -420 740 -420 {lab=VPWR}
-N 500 20 740 20 {lab=VGND}
-N 740 -420 980 -420 {lab=VPWR}
-N 740 20 980 20 {lab=VGND}
-N 980 -420 1220 -420 {lab=VPWR}
-N 980 20 1220 20 {lab=VGND}
-C {devices/ipin.sym} -60 -200 0 0 {name=p1 lab=A}
-C {devices/opin.sym} 1260 -200 0 0 {name=p2 lab=X}
-C {devices/iopin.sym} -200 -420 0 1 {name=p3 lab=VPWR}
-C {devices/iopin.sym} -200 20 0 1 {name=p4 lab=VGND}
-C {devices/iopin.sym} -200 -500 0 1 {name=p5 lab=VPB}
-C {devices/iopin.sym} -200 100 0 1 {name=p6 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MP1
-L=0.15
-W=0.9
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MN1
-L=0.15
-W=0.45
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 40 -260 0 1 {name=l1 lab=VPB}
-C {devices/lab_pin.sym} 40 -140 0 1 {name=l2 lab=VNB}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l3 lab=n1}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -260 0 0 {name=MP2
+C {devices/lab_pin.sym} -40 -200 0 0 {name=l4 lab=A}
+N -40 -200 -20 -200 {lab=A}
+N 20 -360 40 -360 {lab=VPB}
+C {devices/lab_pin.sym} 40 -360 0 1 {name=l5 lab=VPB}
+N 20 -260 40 -260 {lab=VPB}
+C {devices/lab_pin.sym} 40 -260 0 1 {name=l6 lab=VPB}
+N 20 -140 40 -140 {lab=VNB}
+C {devices/lab_pin.sym} 40 -140 0 1 {name=l7 lab=VNB}
+N 20 -40 40 -40 {lab=VNB}
+C {devices/lab_pin.sym} 40 -40 0 1 {name=l8 lab=VNB}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=l9 lab=VPWR}
+C {devices/lab_pin.sym} 20 20 0 1 {name=l10 lab=VGND}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -360 0 0 {name=MP2A
 L=0.15
-W=0.9
+W=1.3
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 240 -140 0 0 {name=MN2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -260 0 0 {name=MP2B
 L=0.15
-W=0.45
+W=1.3
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -260 0 1 {name=l4 lab=VPB}
-C {devices/lab_pin.sym} 280 -140 0 1 {name=l5 lab=VNB}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=A}
-C {devices/lab_pin.sym} 300 -200 0 1 {name=l7 lab=n1}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -260 0 0 {name=MP3
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=MN2B
 L=0.15
-W=0.9
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -140 0 0 {name=MN3
-L=0.15
-W=0.45
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 -260 0 1 {name=l8 lab=VPB}
-C {devices/lab_pin.sym} 520 -140 0 1 {name=l9 lab=VNB}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l10 lab=n1}
-C {devices/lab_pin.sym} 540 -200 0 1 {name=l11 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -260 0 0 {name=MP4
-L=0.15
-W=0.9
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -140 0 0 {name=MN4
-L=0.15
-W=0.45
+W=0.7
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 760 -260 0 1 {name=l12 lab=VPB}
-C {devices/lab_pin.sym} 760 -140 0 1 {name=l13 lab=VNB}
-C {devices/lab_pin.sym} 660 -200 0 0 {name=l14 lab=n1}
-C {devices/lab_pin.sym} 780 -200 0 1 {name=l15 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -260 0 0 {name=MP5
+C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MN2A
 L=0.15
-W=0.9
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -140 0 0 {name=MN5
-L=0.15
-W=0.45
+W=0.7
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 -260 0 1 {name=l16 lab=VPB}
-C {devices/lab_pin.sym} 1000 -140 0 1 {name=l17 lab=VNB}
-C {devices/lab_pin.sym} 900 -200 0 0 {name=l18 lab=n1}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l19 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -260 0 0 {name=MP6
+N 220 -420 220 -390 {lab=VPWR}
+N 220 -330 220 -310 {lab=pm2}
+N 220 -310 220 -290 {lab=pm2}
+N 220 -310 260 -310 {lab=pm2}
+C {devices/lab_pin.sym} 260 -310 0 1 {name=l11 lab=pm2}
+N 220 -230 220 -200 {lab=X}
+N 220 -200 220 -170 {lab=X}
+N 220 -110 220 -90 {lab=nm2}
+N 220 -90 220 -70 {lab=nm2}
+N 220 -90 260 -90 {lab=nm2}
+C {devices/lab_pin.sym} 260 -90 0 1 {name=l12 lab=nm2}
+N 220 -10 220 20 {lab=VGND}
+N 180 -360 180 -260 {lab=n1}
+N 180 -260 180 -200 {lab=n1}
+N 180 -200 180 -140 {lab=n1}
+N 180 -140 180 -40 {lab=n1}
+N 220 -200 260 -200 {lab=X}
+C {devices/lab_pin.sym} 260 -200 0 1 {name=l13 lab=X}
+C {devices/lab_pin.sym} 160 -200 0 0 {name=l14 lab=n1}
+N 160 -200 180 -200 {lab=n1}
+N 220 -360 240 -360 {lab=VPB}
+C {devices/lab_pin.sym} 240 -360 0 1 {name=l15 lab=VPB}
+N 220 -260 240 -260 {lab=VPB}
+C {devices/lab_pin.sym} 240 -260 0 1 {name=l16 lab=VPB}
+N 220 -140 240 -140 {lab=VNB}
+C {devices/lab_pin.sym} 240 -140 0 1 {name=l17 lab=VNB}
+N 220 -40 240 -40 {lab=VNB}
+C {devices/lab_pin.sym} 240 -40 0 1 {name=l18 lab=VNB}
+C {devices/lab_pin.sym} 220 -420 0 1 {name=l19 lab=VPWR}
+C {devices/lab_pin.sym} 220 20 0 1 {name=l20 lab=VGND}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -360 0 0 {name=MP3A
 L=0.15
-W=0.9
+W=1.3
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=MN6
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -260 0 0 {name=MP3B
 L=0.15
-W=0.45
+W=1.3
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MN3B
+L=0.15
+W=0.7
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1240 -260 0 1 {name=l20 lab=VPB}
-C {devices/lab_pin.sym} 1240 -140 0 1 {name=l21 lab=VNB}
-C {devices/lab_pin.sym} 1140 -200 0 0 {name=l22 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MN3A
+L=0.15
+W=0.7
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 420 -420 420 -390 {lab=VPWR}
+N 420 -330 420 -310 {lab=pm3}
+N 420 -310 420 -290 {lab=pm3}
+N 420 -310 460 -310 {lab=pm3}
+C {devices/lab_pin.sym} 460 -310 0 1 {name=l21 lab=pm3}
+N 420 -230 420 -200 {lab=X}
+N 420 -200 420 -170 {lab=X}
+N 420 -110 420 -90 {lab=nm3}
+N 420 -90 420 -70 {lab=nm3}
+N 420 -90 460 -90 {lab=nm3}
+C {devices/lab_pin.sym} 460 -90 0 1 {name=l22 lab=nm3}
+N 420 -10 420 20 {lab=VGND}
+N 380 -360 380 -260 {lab=n1}
+N 380 -260 380 -200 {lab=n1}
+N 380 -200 380 -140 {lab=n1}
+N 380 -140 380 -40 {lab=n1}
+N 420 -200 460 -200 {lab=X}
+C {devices/lab_pin.sym} 460 -200 0 1 {name=l23 lab=X}
+C {devices/lab_pin.sym} 360 -200 0 0 {name=l24 lab=n1}
+N 360 -200 380 -200 {lab=n1}
+N 420 -360 440 -360 {lab=VPB}
+C {devices/lab_pin.sym} 440 -360 0 1 {name=l25 lab=VPB}
+N 420 -260 440 -260 {lab=VPB}
+C {devices/lab_pin.sym} 440 -260 0 1 {name=l26 lab=VPB}
+N 420 -140 440 -140 {lab=VNB}
+C {devices/lab_pin.sym} 440 -140 0 1 {name=l27 lab=VNB}
+N 420 -40 440 -40 {lab=VNB}
+C {devices/lab_pin.sym} 440 -40 0 1 {name=l28 lab=VNB}
+C {devices/lab_pin.sym} 420 -420 0 1 {name=l29 lab=VPWR}
+C {devices/lab_pin.sym} 420 20 0 1 {name=l30 lab=VGND}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -360 0 0 {name=MP4A
+L=0.15
+W=1.3
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -260 0 0 {name=MP4B
+L=0.15
+W=1.3
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=MN4B
+L=0.15
+W=0.7
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MN4A
+L=0.15
+W=0.7
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 620 -420 620 -390 {lab=VPWR}
+N 620 -330 620 -310 {lab=pm4}
+N 620 -310 620 -290 {lab=pm4}
+N 620 -310 660 -310 {lab=pm4}
+C {devices/lab_pin.sym} 660 -310 0 1 {name=l31 lab=pm4}
+N 620 -230 620 -200 {lab=X}
+N 620 -200 620 -170 {lab=X}
+N 620 -110 620 -90 {lab=nm4}
+N 620 -90 620 -70 {lab=nm4}
+N 620 -90 660 -90 {lab=nm4}
+C {devices/lab_pin.sym} 660 -90 0 1 {name=l32 lab=nm4}
+N 620 -10 620 20 {lab=VGND}
+N 580 -360 580 -260 {lab=n1}
+N 580 -260 580 -200 {lab=n1}
+N 580 -200 580 -140 {lab=n1}
+N 580 -140 580 -40 {lab=n1}
+N 620 -200 660 -200 {lab=X}
+C {devices/lab_pin.sym} 660 -200 0 1 {name=l33 lab=X}
+C {devices/lab_pin.sym} 560 -200 0 0 {name=l34 lab=n1}
+N 560 -200 580 -200 {lab=n1}
+N 620 -360 640 -360 {lab=VPB}
+C {devices/lab_pin.sym} 640 -360 0 1 {name=l35 lab=VPB}
+N 620 -260 640 -260 {lab=VPB}
+C {devices/lab_pin.sym} 640 -260 0 1 {name=l36 lab=VPB}
+N 620 -140 640 -140 {lab=VNB}
+C {devices/lab_pin.sym} 640 -140 0 1 {name=l37 lab=VNB}
+N 620 -40 640 -40 {lab=VNB}
+C {devices/lab_pin.sym} 640 -40 0 1 {name=l38 lab=VNB}
+C {devices/lab_pin.sym} 620 -420 0 1 {name=l39 lab=VPWR}
+C {devices/lab_pin.sym} 620 20 0 1 {name=l40 lab=VGND}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -360 0 0 {name=MP5A
+L=0.15
+W=1.3
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -260 0 0 {name=MP5B
+L=0.15
+W=1.3
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=MN5B
+L=0.15
+W=0.7
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=MN5A
+L=0.15
+W=0.7
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 820 -420 820 -390 {lab=VPWR}
+N 820 -330 820 -310 {lab=pm5}
+N 820 -310 820 -290 {lab=pm5}
+N 820 -310 860 -310 {lab=pm5}
+C {devices/lab_pin.sym} 860 -310 0 1 {name=l41 lab=pm5}
+N 820 -230 820 -200 {lab=X}
+N 820 -200 820 -170 {lab=X}
+N 820 -110 820 -90 {lab=nm5}
+N 820 -90 820 -70 {lab=nm5}
+N 820 -90 860 -90 {lab=nm5}
+C {devices/lab_pin.sym} 860 -90 0 1 {name=l42 lab=nm5}
+N 820 -10 820 20 {lab=VGND}
+N 780 -360 780 -260 {lab=n1}
+N 780 -260 780 -200 {lab=n1}
+N 780 -200 780 -140 {lab=n1}
+N 780 -140 780 -40 {lab=n1}
+N 820 -200 860 -200 {lab=X}
+C {devices/lab_pin.sym} 860 -200 0 1 {name=l43 lab=X}
+C {devices/lab_pin.sym} 760 -200 0 0 {name=l44 lab=n1}
+N 760 -200 780 -200 {lab=n1}
+N 820 -360 840 -360 {lab=VPB}
+C {devices/lab_pin.sym} 840 -360 0 1 {name=l45 lab=VPB}
+N 820 -260 840 -260 {lab=VPB}
+C {devices/lab_pin.sym} 840 -260 0 1 {name=l46 lab=VPB}
+N 820 -140 840 -140 {lab=VNB}
+C {devices/lab_pin.sym} 840 -140 0 1 {name=l47 lab=VNB}
+N 820 -40 840 -40 {lab=VNB}
+C {devices/lab_pin.sym} 840 -40 0 1 {name=l48 lab=VNB}
+C {devices/lab_pin.sym} 820 -420 0 1 {name=l49 lab=VPWR}
+C {devices/lab_pin.sym} 820 20 0 1 {name=l50 lab=VGND}
+C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=A}
+C {devices/opin.sym} -300 -140 0 0 {name=p2 lab=X}
+C {devices/iopin.sym} -400 -420 0 1 {name=p3 lab=VPWR}
+C {devices/iopin.sym} -400 20 0 1 {name=p4 lab=VGND}
+C {devices/iopin.sym} -400 -500 0 1 {name=p5 lab=VPB}
+C {devices/iopin.sym} -400 100 0 1 {name=p6 lab=VNB}

@@ -1,37 +1,38 @@
-# sleep-tree buffer: VDD | A | n1 | A | VDD | n1 X n1 | VDD | n1 X n1 | VDD
-# each stage's gates share one poly bar; n1 reaches the output bar through met1 over X
+# forced-stack tree buffer: n1 | A | . | A | VDD, then four stacks to X at columns 10 and 18; every
+# pull-up a stack of two pfet_01v8_hvt and every pull-down a stack of two nfet_01v8
 
-lay::cell_begin mistack_buf_4 8 $lay::generator_path
+set nwidth 0.70
+set pwidth 1.30
+
+lay::cell_begin mistack_buf_4 12 $lay::generator_path
 lay::implants
+lay::hvt_cell
+lay::hvt_block $pwidth
 
-lay::strips 2 14
-foreach index {2 6 10 14} {
-    lay::supply $index
+lay::strips 2 22 $nwidth $pwidth
+lay::output 2 $nwidth $pwidth
+foreach index {6 14 22} {
+    lay::supply $index $nwidth $pwidth
 }
-foreach index {3 5 7 9 11 13} {
-    lay::full_gate $index
+foreach index {10 18} {
+    lay::output $index $nwidth $pwidth
 }
-foreach index {4 8 12} {
-    lay::output $index
-}
+lay::stack_gates {3 5 7 9 11 13 15 17 19 21} $nwidth $pwidth
 
-# input stage
-lay::gate_pad [lay::col 3] [lay::col 2] 1.87
+# input stage, padded over its inner node
 lay::poly_bar [lay::col 3] [lay::col 5] 1.87
-lay::li_line 1.87 [lay::col 1] [lay::col 2]
+lay::pad [lay::col 4] 1.87
+lay::li_line 1.87 [lay::col 4] [lay::col 5]
 
-# output stage
-lay::poly_bar [lay::col 7] [lay::col 13] 1.19
-lay::pad [lay::col 10] 1.19
-lay::via [lay::col 10] 1.19
-lay::via [lay::col 4] 1.19
-lay::m1_line 1.19 [lay::col 4] [lay::col 10]
+# output stage on one bar, padded over an inner node and wired back to n1
+lay::poly_bar [lay::col 7] [lay::col 21] 1.53
+lay::pad [lay::col 8] 1.53
+lay::li_line 1.53 [lay::col 2] [lay::col 8]
 
-# both output columns joined, and the pin reaching the li1 grid line at column 13
-lay::li_line 2.55 [lay::col 8] [lay::col 12]
-lay::li_line 2.21 [lay::col 12] [lay::col 13]
+# both output columns joined in the band
+lay::li_line 1.87 [lay::col 10] [lay::col 18]
 
-lay::pin A locali [expr {[lay::col 1] - 0.085}] 1.785 [expr {[lay::col 1] + 0.085}] 1.955 input signal
-lay::pin X locali [expr {[lay::col 13] - 0.085}] 2.125 [expr {[lay::col 13] + 0.085}] 2.295 output signal
+lay::pin A locali [expr {[lay::col 5] - 0.085}] 1.785 [expr {[lay::col 5] + 0.085}] 1.955 input signal
+lay::pin X locali [expr {[lay::col 11] - 0.085}] 1.785 [expr {[lay::col 11] + 0.085}] 1.955 output signal
 lay::supply_ports
 lay::cell_end $outdir

@@ -1,19 +1,24 @@
-# inverter: VDD | A | Y
+# forced-stack inverter: VDD | A | pm/nm | A | Y, the pull-up a stack of two pfet_01v8_hvt
 
-lay::cell_begin mistack_inv_1 3 $lay::generator_path
+set nwidth 0.65
+set pwidth 1.00
+
+lay::cell_begin mistack_inv_1 4 $lay::generator_path
 lay::implants
+lay::hvt_cell
+lay::hvt_block $pwidth
 
-lay::strips 2 4
-lay::supply 2
-lay::full_gate 3
-lay::gate_pad [lay::col 3] [expr {[lay::col 3] - 0.115}] 1.87 v
-lay::output 4
+lay::strips 2 6 $nwidth $pwidth
+lay::supply 2 $nwidth $pwidth
+lay::stack_gates {3 5} $nwidth $pwidth
+lay::output 6 $nwidth $pwidth
 
-# pins reach the li1 grid lines at columns 1 and 5
-lay::li_line 1.87 [lay::col 1] [expr {[lay::col 3] - 0.115}]
-lay::li_line 1.53 [lay::col 4] [lay::col 5]
+# both gates on one bar, padded over the stack's inner node
+lay::poly_bar [lay::col 3] [lay::col 5] 1.87
+lay::pad [lay::col 4] 1.87
+lay::li_line 1.53 [lay::col 6] [lay::col 7]
 
-lay::pin A locali [expr {[lay::col 1] - 0.085}] 1.785 [expr {[lay::col 1] + 0.085}] 1.955 input signal
-lay::pin Y locali [expr {[lay::col 5] - 0.085}] 1.445 [expr {[lay::col 5] + 0.085}] 1.615 output signal
+lay::pin A locali [expr {[lay::col 3] - 0.085}] 1.785 [expr {[lay::col 3] + 0.085}] 1.955 input signal
+lay::pin Y locali [expr {[lay::col 7] - 0.085}] 1.445 [expr {[lay::col 7] + 0.085}] 1.615 output signal
 lay::supply_ports
 lay::cell_end $outdir

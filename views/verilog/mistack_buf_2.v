@@ -14,7 +14,7 @@ module mistack_buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.0576569, 0.0665645);
+        (A => X) = (0.143954, 0.243514);
     endspecify
 
 endmodule

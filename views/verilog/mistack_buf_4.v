@@ -14,7 +14,7 @@ module mistack_buf_4 (
     assign X = A;
 
     specify
-        (A => X) = (0.0528592, 0.061169);
+        (A => X) = (0.205136, 0.350927);
     endspecify
 
 endmodule

@@ -14,7 +14,7 @@ module mistack_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.0191678, 0.0171687);
+        (A => Y) = (0.0553548, 0.0254374);
     endspecify
 
 endmodule

@@ -19,9 +19,9 @@ delay, energy and leakage is not written yet and stands in `signoff/pending`.
 | mistack_fill_1, mistack_fill_2 | rails and wells only | drawn |
 | mistack_dff_1 | plain master-slave flip-flop, the reference for the retention flops | drawn, characterised |
 | mistack_dff_ds_1 | dual-stack retention flip-flop | drawn, characterised |
-| mistack_inv_1 | inverter | drawn, characterised |
-| mistack_buf_2 | buffer | drawn, characterised |
-| mistack_buf_4 | sleep-tree and clock-tree buffer | drawn, characterised |
+| mistack_inv_1 | inverter, forced stack | drawn, characterised |
+| mistack_buf_2 | buffer, forced stack | drawn, characterised |
+| mistack_buf_4 | clock-tree buffer, forced stack | drawn, characterised |
 | mistack_tiehi, mistack_tielo | constant 1 and 0 | drawn, characterised |
 | mistack_isonand_1 | NAND of A and SLEEPB on the true rails, to isolate a sleeping flop's Q | drawn, characterised |
 
@@ -122,13 +122,19 @@ testbench is a command (`tclsh bench/retention.tcl run`), because it reads the w
 its corner from the Liberty. It runs three decks from `bench/retention.sp`: the sleep cases at the
 bench's step, each ending with a capture by two chained flops at the recovery time; the same cases
 at a tenth of the step, without the chain; and, for each stored value, a case in which D toggles at
-50 MHz for 6000 periods, until the rails' level averaged over 1 us blocks drifts no more than the
-settled row allows, then stops before the settled window. `signoff sim signoff/mistack.toml
-retention` took 458 s at tt and 472 s at ss on one core. The sizing of the dual-stack flop and its derivation from the
+50 MHz for 9000 periods, until the rails' level averaged over 1 us blocks drifts no more than the
+settled row allows, then stops before the settled window. In the signoff run of 2026-12-21 the
+retention testbench took 881 s at tt and 909 s at ss, each corner on one core. The sizing of the dual-stack flop and its derivation from the
 thesis are in `doc/sizing.rst`, and the study that chose them in `doc/sleep_study.rst`.
 
 The row is 4.08 um high (12 tracks of 0.34 um) on the site `mistack_site` (0.46 um wide). Row
 cells are tapless, so a block places `mistack_tap_1` within 15 um of every cell along each well.
+
+The cells that stay powered while the flops sleep (inv_1, buf_2, buf_4 and the isolation cell) are
+always-on cells, described with their figures against the PDK's cells in `doc/always_on.rst`. Their
+pull-ups are forced stacks of two `pfet_01v8_hvt`, their pull-downs stacks of two `nfet_01v8`.
+Their hvtp stays 0.38 um inside every cell edge, because the retention flop's hvtp reaches its VPWR
+and right edges, and their p strips hang from 3.52 um (`hvt_pdiff_top`) to leave room for it.
 Every number of the template is in the rule table `tech/template.tcl`. What is planned and not
 built yet is listed in `signoff/pending`.
 
@@ -145,18 +151,22 @@ built yet is listed in `signoff/pending`.
 | `block/` | the shift32 test block: netlist generator, OpenROAD flow, Magic GDS step, netlist check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `bench/` | ngspice testbenches (retention, sleep leakage, active-mode penalty, retention under mismatch) and their post scripts |
-| `study/` | the sleep study's candidate netlists and the script that runs the testbenches on them |
-| `doc/` | design review, sizing of the dual-stack flop |
+| `study/` | the sleep study's candidate netlists and the script that runs the testbenches on them; the always-on cells against the PDK's |
+| `doc/` | design review, sizing of the dual-stack flop, sleep study, always-on cells |
 | `tests/` | tcltest suite |
 
 ## Block
 
 `block/shift32` is a 32-stage shift register of `mistack_dff_ds_1`, registered at its input by
-`mistack_dff_1`, with a buf_4 tree for each of CLK, SLEEP and SLEEPB (SLEEPB made by an inv_1) and
-its serial output isolated by `mistack_isonand_1`. Every row cell is instantiated by name. The clock
-tree is written into the netlist; the flow does not build one. `block/flow.tcl` places and
-routes it with OpenROAD on `mistack_site` with taps every 14 um, and `block/gds.tcl` writes its GDS
-with Magic from the DEF and the cells' layouts.
+`mistack_dff_1`, with a buf_4 clock tree and buf_2 trees for SLEEP and SLEEPB (SLEEPB made by an
+inv_1), each a root and four leaves, and its serial output isolated by `mistack_isonand_1`. Every
+row cell is instantiated by name. The clock tree is written into the netlist; the flow does not build
+one. `block/flow.tcl` places and routes it with OpenROAD on `mistack_site` at 65% utilisation, with
+taps 18 um apart in each row and staggered by 9 um, so that the stretch between two taps holds one
+retention flop. `block/gds.tcl` writes its GDS with Magic from the DEF and the cells' layouts, and
+`block/timing.tcl` reports the clock skew and the worst hold and setup slack at both corners from
+the routed block's extracted wiring (`build/block/timing.rpt`). `block/shift32_kit.v` is the same
+register built from the PDK's dfxtp_1, clkbuf_4 and buf_2, for the blocksleep testbench.
 
 ## Commands
 
