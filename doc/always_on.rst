@@ -194,3 +194,46 @@ leaves. In the routed block at 70% utilisation, ``block/timing.tcl`` (run of 202
 with the platform's RC rules) gives a clock insertion delay of 0.64 ns at tt and 1.01 ns at ss, a hold
 skew of 8.6 ps at tt and 13.3 ps at ss (stage_7 to stage_8, across two leaves), and a worst hold slack
 between flops of 0.31 ns at tt and 0.42 ns at ss (input_register to stage_0).
+
+The blocksleep testbench simulates shift32 asleep and the same register of the PDK's dfxtp_1, clkbuf_4
+and buf_2 awake with CLK low, from the extracted cells (``signoff sim signoff/mistack.toml blocksleep``,
+runs of 2026-12-21). The bank is the 32 flops and every cell that serves them; the dff_1 input register
+(1.30 to 1.72 nW at tt, 7.7 to 9.7 nW at ss) and the tie cells are counted apart. In pW, for the pattern
+all 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flops
+     - Clock tree
+     - SLEEP tree
+     - SLEEPB inverter and tree
+     - Isolation and output path
+     - Bank
+     - PDK bank (flops, clock tree, output buffer)
+     - Ratio, worst pattern
+   * - tt
+     - 18.0
+     - 51.3
+     - 13.7
+     - 29.9
+     - 8.1
+     - 121.0
+     - 589.9 (530.0, 54.5, 5.5)
+     - 0.237 (all 1)
+   * - ss
+     - 1037.9
+     - 47.9
+     - 41.1
+     - 36.1
+     - 12.3
+     - 1175.3
+     - 889.5 (844.4, 40.3, 4.8)
+     - 1.32 (all 0)
+
+At tt the always-on cells carry 85% of the bank's sleep power, and the bank draws a quarter of the PDK's
+register. At ss the sleeping flops alone draw more than the PDK's awake flops, as the sleepleak
+testbench finds for one flop, so the bank misses the row ``block_sleep_vs_kit``. In both banks the cells'
+leakage reaches them mostly through VPB, the nwell, not VPWR: at tt the clock tree draws 28.4 pA from
+VPB and 0.075 pA from VPWR, which is the p drains' junction current of the cut-off pull-ups.

@@ -12,8 +12,8 @@ their tests. Findings 14 and 15 come from a review of the sleep-current change t
 short probes on the extracted cells, and row S was found while the wake recovery search was built.
 Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to AF were
 found while the study and the redrawn cell were built. Finding 13, on the block's sleep power, was added
-to the first review later, and rows AG to AJ were found while the always-on cells and shift32 were
-redrawn.
+to the first review later, and rows AG to AL were found while the always-on cells, shift32 and the
+blocksleep testbench were built.
 
 .. list-table::
    :header-rows: 1
@@ -616,6 +616,30 @@ redrawn.
      - None in this release; forced-stack pull-ups would bring it to the others' level.
      - study/always_on.tcl.
      - No test bounds it.
+   * - AK
+     - In the blocksleep testbench the dff_1 input register draws 1.3 to 1.7 nW at tt and 7.7 to 9.7 nW
+       at ss, 75% to 93% of each block's total, so the 1% check of the cell kinds against the total only
+       sees a dropped instance that draws more than about 18 pW at tt. One sleeping flop (0.5 pW) or one
+       forced-stack buffer (3 to 10 pW) left off its kind's meters would pass.
+     - A weak check, for the breakdown by cell kind.
+     - None in this release; a balance of each rail's current, or the bank's kinds against the bank's
+       own supply, would be tighter.
+     - tests/blocksleep.test plants an input register tied past its meters (a deliberate test bug),
+       which the check catches.
+     - Yes, for an instance of that size only.
+   * - AL
+     - The blocksleep testbench starts its flops from a chain of four sleeping flops and sleeps 20 s in
+       all. Against a transient that shifts each pattern in and sleeps 20 s (tt, same cells), the
+       totals agree within 0.08% and the banks within 1.2%, but the 32 retention flops alone differ by
+       +8.8% (all 0) and -6% (alternating): their sleep power still moves after 20 s, at a rate that
+       depends on how sleep began. The sleepleak testbench's settle check bounds node movement (10 uV
+       over the last 10 ms), not the movement of the power.
+     - The flops' sleep figures carry a spread of several per cent at tt.
+     - None in this release; the spread is small against the bank's margin at tt (0.237 against 1) and
+       against the miss at ss (1.32).
+     - tests/blocksleep.test compares the recorded run with the reference transients (totals within
+       1%, banks within 2%).
+     - Yes, for totals and banks; no test bounds the flops' own spread.
 
 Not faults
 ----------

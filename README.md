@@ -124,8 +124,17 @@ bench's step, each ending with a capture by two chained flops at the recovery ti
 at a tenth of the step, without the chain; and, for each stored value, a case in which D toggles at
 50 MHz for 9000 periods, until the rails' level averaged over 1 us blocks drifts no more than the
 settled row allows, then stops before the settled window. In the signoff run of 2026-12-21 the
-retention testbench took 881 s at tt and 909 s at ss, each corner on one core. The sizing of the dual-stack flop and its derivation from the
-thesis are in `doc/sizing.rst`, and the study that chose them in `doc/sleep_study.rst`.
+retention testbench took 881 s at tt and 909 s at ss, each corner on one core. The blocksleep testbench
+(`tclsh bench/blocksleep.tcl run`) writes SPICE netlists of `block/shift32.v` asleep and of
+`block/shift32_kit.v`, the same register from the PDK's cells, awake with CLK low, from the extracted
+cells, holding the patterns all 0, all 1 and alternating. It gives the power of every source by cell
+kind, the input register and the tie cells on lines of their own and out of the bank, and prints
+`kit_ratio`, the worst ratio of the two banks. The state is reached from a sleeping chain of four
+flops a pattern, whose nets start the block's flops, because a transient that shifts the pattern in
+and sleeps 20 s takes 14 minutes a pattern and an operating point of the sleeping block does not
+converge (the testbench's comments give the figures). The sizing of the dual-stack flop and its
+derivation from the thesis are in `doc/sizing.rst`, and the study that chose them in
+`doc/sleep_study.rst`.
 
 The row is 4.08 um high (12 tracks of 0.34 um) on the site `mistack_site` (0.46 um wide). Row
 cells are tapless, so a block places `mistack_tap_1` within 15 um of every cell along each well.
@@ -150,7 +159,7 @@ built yet is listed in `signoff/pending`.
 | `views/` | generated views, committed: CDL, .mag, LEF, Liberty, Verilog |
 | `block/` | the shift32 test block: netlist generator, OpenROAD flow, Magic GDS step, netlist check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `bench/` | ngspice testbenches (retention, sleep leakage, active-mode penalty, retention under mismatch) and their post scripts |
+| `bench/` | ngspice testbenches (retention, sleep leakage, the block asleep, active-mode penalty, retention under mismatch) and their post scripts |
 | `study/` | the sleep study's candidate netlists and the script that runs the testbenches on them; the always-on cells against the PDK's |
 | `doc/` | design review, sizing of the dual-stack flop, sleep study, always-on cells |
 | `tests/` | tcltest suite |
