@@ -424,27 +424,6 @@ proc blocksleep::views {design retention} {
 
 # stimulus
 
-proc blocksleep::level {bit} {
-    expr {$bit ? "{vdd}" : "0"}
-}
-
-proc blocksleep::seconds {value} {
-    format %.10g $value
-}
-
-# a piecewise-linear source from a start level and the times at which it toggles
-proc blocksleep::wave {start toggles} {
-    variable edge
-    set points [list 0 [level $start]]
-    set bit $start
-    foreach time $toggles {
-        lappend points [seconds $time] [level $bit]
-        set bit [expr {!$bit}]
-        lappend points [seconds [expr {$time + $edge}]] [level $bit]
-    }
-    return "pwl([join $points])"
-}
-
 proc blocksleep::rise {index} {
     variable first_edge
     variable period
@@ -462,6 +441,7 @@ proc blocksleep::sleep_start {} {
 proc blocksleep::waves {pattern asleep} {
     variable stages
     variable period
+    variable edge
     set clock {}
     for {set index 0} {$index <= $stages} {incr index} {
         lappend clock [rise $index] [expr {[rise $index] + $period / 2}]
@@ -473,13 +453,13 @@ proc blocksleep::waves {pattern asleep} {
             lappend toggles [expr {[rise $index] - $period / 4}]
         }
     }
-    dict create clk [wave 0 $clock] sin [wave [lindex $bits 0] $toggles] \
-        sleep [wave 0 [expr {$asleep ? [list [sleep_start]] : {}}]]
+    dict create clk [bench::wave 0 $clock $edge] sin [bench::wave [lindex $bits 0] $toggles $edge] \
+        sleep [bench::wave 0 [expr {$asleep ? [list [sleep_start]] : {}}] $edge]
 }
 
 # the DC levels of CLK, SIN and SLEEP at the end of the stimulus, for the held points
 proc blocksleep::levels {pattern asleep} {
-    dict create clk 0 sin [level [lindex [serial $pattern] end]] sleep [level $asleep]
+    dict create clk 0 sin [bench::level [lindex [serial $pattern] end]] sleep [bench::level $asleep]
 }
 
 # the deck
@@ -542,17 +522,17 @@ proc blocksleep::write_probe {folder title header retention} {
         }
     }
     set rails [lmap rail $settle_rails {expr {$rail in $inner ? $rail : [continue]}}]
-    set start [seconds $probe_sleep]
-    set end [seconds [expr {$probe_sleep + $edge}]]
-    set before [seconds [expr {$probe_sleep + $sleep_time - $settle_window}]]
-    set held [seconds [expr {$probe_sleep + $sleep_time - $relax_time}]]
+    set start [bench::seconds $probe_sleep]
+    set end [bench::seconds [expr {$probe_sleep + $edge}]]
+    set before [bench::seconds [expr {$probe_sleep + $sleep_time - $settle_window}]]
+    set held [bench::seconds [expr {$probe_sleep + $sleep_time - $relax_time}]]
     set lines [list "* $title" ".include $header" ".include $retention"]
     set records {}
     set description {}
     foreach pattern $patterns {
         set levels [dict create clk 0 vpwr "{vdd}" vpb "{vdd}" vgnd 0 vnb 0 \
             sleep "pwl(0 0 $start 0 $end {vdd})" sleepb "pwl(0 {vdd} $start {vdd} $end 0)" \
-            d [level [bit $pattern 0]]]
+            d [bench::level [bit $pattern 0]]]
         foreach pin [dict keys $levels] {
             lappend lines "vprobe_${pattern}_$pin probe_${pattern}_$pin 0 [dict get $levels $pin]"
         }
@@ -576,11 +556,11 @@ proc blocksleep::write_probe {folder title header retention} {
             lappend lines "xprobe_$name [join $nets] $cell"
 
             # awake with CLK low the slave holds the bit and the master follows D
-            set sets [list "v(probe_${name}_q)=[level $bit]" "v(xprobe_$name.s)=[level $bit]" \
-                "v(xprobe_$name.sb)=[level [expr {!$bit}]]" "v(xprobe_$name.m)=[level $input]" \
-                "v(xprobe_$name.mb)=[level [expr {!$input}]]"]
+            set sets [list "v(probe_${name}_q)=[bench::level $bit]" "v(xprobe_$name.s)=[bench::level $bit]" \
+                "v(xprobe_$name.sb)=[bench::level [expr {!$bit}]]" "v(xprobe_$name.m)=[bench::level $input]" \
+                "v(xprobe_$name.mb)=[bench::level [expr {!$input}]]"]
             foreach rail $rails {
-                lappend sets "v(xprobe_$name.$rail)=[level [expr {$rail in {vvdd vvddx}}]]"
+                lappend sets "v(xprobe_$name.$rail)=[bench::level [expr {$rail in {vvdd vvddx}}]]"
             }
             lappend lines ".nodeset [join $sets]"
             foreach net [concat q $inner] {
@@ -599,7 +579,7 @@ proc blocksleep::write_probe {folder title header retention} {
         }
     }
     lappend lines ".control" "set num_threads=1" {*}[settings] \
-        "tran 1n [seconds [expr {$probe_sleep + $sleep_time}]] 0 [seconds $largest_step]" \
+        "tran 1n [bench::seconds [expr {$probe_sleep + $sleep_time}]] 0 [bench::seconds $largest_step]" \
         "echo > raw.txt" {*}$records ".endc" ".end"
     write_text [file join $folder run.sp] [join $lines \n]
     write_spiceinit $folder
@@ -686,7 +666,7 @@ proc blocksleep::point {block pattern design views mode {probe ""}} {
     set records {}
     set sources {}
     foreach supply $supplies {
-        lappend sources [string tolower $supply] [level [expr {$supply in {VPWR VPB}}]]
+        lappend sources [string tolower $supply] [bench::level [expr {$supply in {VPWR VPB}}]]
     }
     foreach input [dict get $design inputs] {
         set name [string tolower $input]
@@ -719,9 +699,9 @@ proc blocksleep::point {block pattern design views mode {probe ""}} {
     # largest step of 10 ms (below 1 ps stopped the transient on its first point)
     set starts {}
     if {$mode eq "held"} {
-        lappend starts "v${tag}_hold ${tag}_hold 0 pwl(0 1 [seconds $release] 1 [seconds [expr {2 * $release}]] 0)"
+        lappend starts "v${tag}_hold ${tag}_hold 0 pwl(0 1 [bench::seconds $release] 1 [bench::seconds [expr {2 * $release}]] 0)"
     }
-    set before [seconds [expr {$stop - $settle_window}]]
+    set before [bench::seconds [expr {$stop - $settle_window}]]
     dict for {name flop} [dict get $written flops] {
         set type [dict get $flop cell]
         set bit [expected $pattern $name]
@@ -746,10 +726,10 @@ proc blocksleep::point {block pattern design views mode {probe ""}} {
         if {$mode eq "transient"} {
             # each flop starts at the opposite of its bit, so that a flop that the shift does not
             # write fails held; the retention flop's rails start awake
-            dict set values [dict get $nodes s] [level [expr {!$bit}]]
-            dict set values [dict get $nodes sb] [level $bit]
+            dict set values [dict get $nodes s] [bench::level [expr {!$bit}]]
+            dict set values [dict get $nodes sb] [bench::level $bit]
             foreach rail $rails {
-                dict set values $instance.$rail [level [expr {$rail in {vvdd vvddx}}]]
+                dict set values $instance.$rail [bench::level [expr {$rail in {vvdd vvddx}}]]
             }
             lappend starts ".nodeset [join [lmap {node value} $values {string cat "v($node)=$value"}]]"
         } else {
@@ -765,9 +745,9 @@ proc blocksleep::point {block pattern design views mode {probe ""}} {
                 }
             } else {
                 # an awake flop holds its bit at the logic levels
-                dict set values [dict get $nodes q] [level $bit]
-                dict set values [dict get $nodes s] [level $bit]
-                dict set values [dict get $nodes sb] [level [expr {!$bit}]]
+                dict set values [dict get $nodes q] [bench::level $bit]
+                dict set values [dict get $nodes s] [bench::level $bit]
+                dict set values [dict get $nodes sb] [bench::level [expr {!$bit}]]
             }
             set index 0
             dict for {node value} $values {
@@ -868,7 +848,7 @@ proc blocksleep::write_deck {folder title header retention mode {probe ""} {chos
         lappend lines "save [join [lrange $saves $index [expr {$index + 49}]]]"
     }
     lappend lines \
-        "tran 1n [seconds $stop] 0 [seconds $largest_step]" "echo > raw.txt" {*}$records ".endc" ".end"
+        "tran 1n [bench::seconds $stop] 0 [bench::seconds $largest_step]" "echo > raw.txt" {*}$records ".endc" ".end"
     write_text [file join $folder run.sp] [join $lines \n]
     write_text [file join $folder deck.txt] [join $description \n]
     write_spiceinit $folder

@@ -103,6 +103,28 @@ proc bench::command {name argv} {
     ${name}::report {*}$result
 }
 
+# stimulus: a pin's level, a time as a deck writes it, and a piecewise-linear source from a start
+# level and the times at which it toggles, each toggle taking edge seconds
+
+proc bench::level {bit} {
+    expr {$bit ? "{vdd}" : "0"}
+}
+
+proc bench::seconds {value} {
+    format %.10g $value
+}
+
+proc bench::wave {start toggles edge} {
+    set points [list 0 [level $start]]
+    set bit $start
+    foreach time $toggles {
+        lappend points [seconds $time] [level $bit]
+        set bit [expr {!$bit}]
+        lappend points [seconds [expr {$time + $edge}]] [level $bit]
+    }
+    return "pwl([join $points])"
+}
+
 # Liberty and TOML
 
 # index of the brace that closes the one at open

@@ -449,34 +449,14 @@ proc sleepleak::probed {path cell name} {
     return [list $lines $devices]
 }
 
-proc sleepleak::level {bit} {
-    expr {$bit ? "{vdd}" : "0"}
-}
-
-proc sleepleak::seconds {value} {
-    format %.10g $value
-}
-
-# a piecewise-linear source from a start level and the times at which it toggles
-proc sleepleak::wave {start toggles} {
-    variable edge
-    set points [list 0 [level $start]]
-    set bit $start
-    foreach time $toggles {
-        lappend points [seconds $time] [level $bit]
-        set bit [expr {!$bit}]
-        lappend points [seconds [expr {$time + $edge}]] [level $bit]
-    }
-    return "pwl([join $points])"
-}
-
 proc sleepleak::pulses {rises} {
     variable pulse
+    variable edge
     set toggles {}
     foreach rise $rises {
         lappend toggles $rise [expr {$rise + $pulse}]
     }
-    wave 0 $toggles
+    bench::wave 0 $toggles $edge
 }
 
 # an instance with a source on every input and supply pin; levels maps a pin to its value, or
@@ -513,14 +493,15 @@ proc sleepleak::stimulus {stored input sleeping {clk ""}} {
     variable write
     variable release
     variable sleep_start
+    variable edge
     if {$clk eq ""} {
         set clk [pulses [list $write]]
     }
     set levels [dict create vpwr "{vdd}" vgnd 0 vpb "{vdd}" vnb 0 clk $clk]
-    dict set levels d [expr {$stored == $input ? [level $stored] : [wave $stored [list $release]]}]
+    dict set levels d [expr {$stored == $input ? [bench::level $stored] : [bench::wave $stored [list $release] $edge]}]
     if {$sleeping} {
-        dict set levels sleep [wave 0 [list $sleep_start]]
-        dict set levels sleepb [wave 1 [list $sleep_start]]
+        dict set levels sleep [bench::wave 0 [list $sleep_start] $edge]
+        dict set levels sleepb [bench::wave 1 [list $sleep_start] $edge]
     }
     return $levels
 }
@@ -558,7 +539,7 @@ proc sleepleak::records {variant state exponent devices cell} {
             "echo raw $point.$node \$&value >> raw.txt"
     }
 
-    set before [seconds [expr {$sleep_start + $sleep_time - $settle_window}]]
+    set before [bench::seconds [expr {$sleep_start + $sleep_time - $settle_window}]]
     foreach node [settle_nodes $variant $cell] {
         set probe [dict get $probes $node]
         lappend lines "meas tran value find v($probe) at=$before > /dev/null" \
@@ -645,9 +626,9 @@ proc sleepleak::write_deck {folder title header netlist {chosen ""}} {
         "* next after 20 s and after 40 s alike, at the settle bound; at 1e-4 they step by under" \
         "* 3 uV and the supply currents agree with 1e-3 within 0.1% (tt, 2026-12-21)" \
         "option method=gear abstol=1e-15 reltol=1e-4" "echo > raw.txt"
-    set stop [seconds [expr {$sleep_start + $sleep_time}]]
+    set stop [bench::seconds [expr {$sleep_start + $sleep_time}]]
     foreach exponent [expr {[llength $chosen] ? $chosen : $exponents}] {
-        lappend lines "option gmin=1e-$exponent" "tran 1n $stop 0 [seconds $largest_step]"
+        lappend lines "option gmin=1e-$exponent" "tran 1n $stop 0 [bench::seconds $largest_step]"
         foreach variant {ds flop ref kit} {
             foreach state $states {
                 set probed [expr {$variant eq "ds" && $exponent == 15 ? $devices : {}}]
