@@ -163,6 +163,58 @@ proc bench::liberty {path} {
     return $text
 }
 
+# Liberty groups of a file, its errors named by the file
+proc bench::file_groups {path text kind name} {
+    if {[catch {groups $text $kind $name} bodies]} {
+        error "$path: $bodies"
+    }
+    return $bodies
+}
+
+# the recovery time of a cell's pin on CLK in a Liberty file, in ns, from the scalar group
+# (rise_constraint or fall_constraint) of its recovery_rising timing: a list of one value, or
+# an empty list where the pin has no such timing
+proc bench::recovery {path cell pin group} {
+    if {[catch {liberty $path} text]} {
+        error "no Liberty $path"
+    }
+    if {![regexp {\mtime_unit\s*:\s*"1ns"\s*;} $text]} {
+        error "$path: the time unit is not 1ns"
+    }
+    set cells [file_groups $path $text cell $cell]
+    if {[llength $cells] != 1} {
+        error "$path: [llength $cells] cells $cell, expected 1"
+    }
+    set pins [file_groups $path [lindex $cells 0] pin $pin]
+    if {[llength $pins] != 1} {
+        error "$path: $cell has [llength $pins] pins $pin, expected 1"
+    }
+    set found {}
+    foreach timing [file_groups $path [lindex $pins 0] timing ""] {
+        if {[regexp {\mrelated_pin\s*:\s*"CLK"\s*;} $timing] && [regexp {\mtiming_type\s*:\s*recovery_rising\s*;} $timing]} {
+            lappend found $timing
+        }
+    }
+    if {![llength $found]} {
+        return {}
+    }
+    if {[llength $found] != 1} {
+        error "$path: $cell has [llength $found] recovery_rising groups of $pin on CLK, expected 1"
+    }
+    set constraints [file_groups $path [lindex $found 0] $group {[^)"]*}]
+    if {[llength $constraints] != 1} {
+        error "$path: the recovery group of $pin of $cell has [llength $constraints] $group groups, expected 1"
+    }
+    if {![regexp {\mvalues\s*\(([^)]*)\)\s*;} [lindex $constraints 0] -> list]} {
+        error "$path: the recovery $group of $pin of $cell has no values"
+    }
+    set entries [regexp -all -inline {[^\s",\\]+} $list]
+    if {[llength $entries] != 1 || ![number [lindex $entries 0]]} {
+        error "$path: the recovery $group of $pin of $cell is not one number: [string trim $list]"
+    }
+    return $entries
+}
+
 # a number limit (min or max) of a [[spec]] row of a signoff TOML file
 proc bench::spec_limit {path row key} {
     set rows {}

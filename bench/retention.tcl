@@ -341,52 +341,14 @@ proc retention::report {figures notes failures} {
 
 # the command
 
-# Liberty groups of a file, its errors named by the file
-proc retention::groups {path text kind name} {
-    if {[catch {bench::groups $text $kind $name} bodies]} {
-        error "$path: $bodies"
-    }
-    return $bodies
-}
-
 # the recovery time of the cell's SLEEP on CLK in a Liberty file, in ns
 proc retention::liberty_recovery {path} {
     variable cell
-    if {[catch {bench::liberty $path} text]} {
-        error "no Liberty $path"
+    set values [bench::recovery $path $cell SLEEP fall_constraint]
+    if {![llength $values]} {
+        error "$path: $cell has 0 recovery_rising groups of SLEEP on CLK, expected 1"
     }
-    if {![regexp {\mtime_unit\s*:\s*"1ns"\s*;} $text]} {
-        error "$path: the time unit is not 1ns"
-    }
-    set cells [groups $path $text cell $cell]
-    if {[llength $cells] != 1} {
-        error "$path: [llength $cells] cells $cell, expected 1"
-    }
-    set pins [groups $path [lindex $cells 0] pin SLEEP]
-    if {[llength $pins] != 1} {
-        error "$path: $cell has [llength $pins] pins SLEEP, expected 1"
-    }
-    set found {}
-    foreach timing [groups $path [lindex $pins 0] timing ""] {
-        if {[regexp {\mrelated_pin\s*:\s*"CLK"\s*;} $timing] && [regexp {\mtiming_type\s*:\s*recovery_rising\s*;} $timing]} {
-            lappend found $timing
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$path: $cell has [llength $found] recovery_rising groups of SLEEP on CLK, expected 1"
-    }
-    set constraints [groups $path [lindex $found 0] fall_constraint {[^)"]*}]
-    if {[llength $constraints] != 1} {
-        error "$path: the recovery group of $cell has [llength $constraints] fall_constraint groups, expected 1"
-    }
-    if {![regexp {\mvalues\s*\(([^)]*)\)\s*;} [lindex $constraints 0] -> list]} {
-        error "$path: the recovery fall_constraint of $cell has no values"
-    }
-    set entries [regexp -all -inline {[^\s",\\]+} $list]
-    if {[llength $entries] != 1 || ![bench::number [lindex $entries 0]]} {
-        error "$path: the recovery fall_constraint of $cell is not one number: [string trim $list]"
-    }
-    return [lindex $entries 0]
+    lindex $values 0
 }
 
 # .param line of the capture times for a recovery time in ns
