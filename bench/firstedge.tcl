@@ -9,10 +9,11 @@ namespace eval firstedge {
     variable wake_pins {SLEEP fall_constraint SLEEPB rise_constraint}
 
     # a timed run's capture edge must reach the flop pins no sooner than the earliest time of its
-    # own wake edges, which the edge itself moves by some picoseconds, and at most landing later;
-    # at most attempts timed runs
-    variable landing 2e-12
-    variable attempts 3
+    # own wake edges and at most landing later. The edge itself moves SLEEPB's rise by about a
+    # tenth of its own move, and the crossings scatter by some tenths of a picosecond with the
+    # time step, so each timed run aims at the middle, from the last run's miss
+    variable landing 5e-12
+    variable attempts 4
 
     variable cases {s0_edge s1_edge}
 }

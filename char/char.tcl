@@ -243,8 +243,10 @@ proc flop_cell {cell corner} {
     }
     append text [liberty::input_pin D $rise $fall $extra]
 
-    # pins held in active mode, switched together into sleep and out of it. The one that rests low
-    # (SLEEP) leaves sleep with its fall, and CLK may rise no sooner than the wake recovery time after it
+    # pins held in active mode, switched together into sleep and out of it. SLEEP leaves sleep with
+    # its fall and SLEEPB with its rise, and CLK may rise no sooner than the wake recovery time after
+    # either, because in a block either can come later
+    set checks {}
     foreach {pin bit} [dict get $description held] {
         set first [dict get $timing $pin.first]
         set second [dict get $timing $pin.second]
@@ -253,18 +255,19 @@ proc flop_cell {cell corner} {
         } else {
             lassign [list [expr {-$first / $vdd}] [expr {$second / $vdd}]] rise fall
         }
-        set extra ""
-        if {!$bit} {
-            if {![dict exists $limits recovery]} {
-                error "char: $cell $corner: no wake recovery time"
-            }
-            set recovery [expr {[dict get $limits recovery] * 1e9}]
-            append extra "            timing () \{\n                related_pin : \"CLK\" ;\n                timing_type : recovery_rising ;\n"
-            append extra [liberty::group 16 fall_constraint scalar [list [liberty::row [list $recovery]]]]
-            append extra "            \}\n"
-            dict set specify $cell $corner recovery [list $pin $recovery]
+        if {![dict exists $limits recovery]} {
+            error "char: $cell $corner: no wake recovery time"
         }
+        set recovery [expr {[dict get $limits recovery] * 1e9}]
+        set wake [expr {$bit ? "rise" : "fall"}]
+        set extra "            timing () \{\n                related_pin : \"CLK\" ;\n                timing_type : recovery_rising ;\n"
+        append extra [liberty::group 16 ${wake}_constraint scalar [list [liberty::row [list $recovery]]]]
+        append extra "            \}\n"
+        lappend checks [list [expr {$bit ? "posedge" : "negedge"}] $pin $recovery]
         append text [liberty::input_pin $pin $rise $fall $extra]
+    }
+    if {[llength $checks]} {
+        dict set specify $cell $corner recovery $checks
     }
 
     # Q: CLK-to-Q, with the energy beyond a cycle that leaves Q alone
@@ -343,8 +346,10 @@ dict for {cell corners} $specify {
             "        \$width(posedge CLK, [liberty::number [dict get $values high]]);" \
             "        \$width(negedge CLK, [liberty::number [dict get $values low]]);"
         if {[dict exists $values recovery]} {
-            lassign [dict get $values recovery] pin recovery
-            lappend lines "        \$recovery(negedge $pin, posedge CLK, [liberty::number $recovery], notifier);"
+            foreach check [dict get $values recovery] {
+                lassign $check edge pin recovery
+                lappend lines "        \$recovery($edge $pin, posedge CLK, [liberty::number $recovery], notifier);"
+            }
         }
     } else {
         foreach arc [dict get [char::cell $cell] arcs] {

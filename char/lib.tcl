@@ -426,9 +426,9 @@ proc char::sweep_offsets {kind} {
     error "char: no sweep for $kind"
 }
 
-# wake recovery of CLK on SLEEP, for a cell with held pins: a chain of two flops that wakes from a
-# settled sleep and takes one CLK edge, storing value in the first flop and its opposite in the
-# second, with SLEEPB rising together with SLEEP's fall or late
+# wake recovery of CLK after SLEEP and SLEEPB, for a cell with held pins: a chain of two flops
+# that wakes from a settled sleep and takes one CLK edge, storing value in the first flop and its
+# opposite in the second, with SLEEPB rising together with SLEEP's fall or late
 proc char::recovery_cases {cell} {
     if {![dict size [dict get [cell $cell] held]]} {
         return {}

@@ -640,6 +640,13 @@ blocksleep testbench were built.
      - tests/blocksleep.test compares the recorded run with the reference transients (totals within
        1%, banks within 2%).
      - Yes, for totals and banks; no test bounds the flops' own spread.
+   * - AM
+     - Liberty and Verilog constrained wake recovery on SLEEP alone. In shift32 SLEEPB lags 0.79 ns, so a
+       first edge that STA allowed lost a stored 0 at tt.
+     - Wrong constraint.
+     - A recovery on SLEEPB's rise too.
+     - The first-edge testbench, row first_edge_capture.
+     - Yes.
 
 Not faults
 ----------

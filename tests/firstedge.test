@@ -79,11 +79,11 @@ test firstedge-2.3 "a missing wake edge fails" -body {
     firstedge::earliest {sleep_fall 1e-9} {SLEEP 0 SLEEPB 0}
 } -returnCodes error -result {raw record sleepb_rise is missing}
 
-# the landing of the timed edge: from 0 to 2 ps after the earliest time
+# the landing of the timed edge: from 0 to 5 ps after the earliest time
 
 test firstedge-3.1 "an edge 0.01 ps early or 0.01 ps past the landing band fails, one inside passes" -body {
     set results {}
-    foreach late {-0.01e-12 0 1.99e-12 2.01e-12} {
+    foreach late {-0.01e-12 0 4.99e-12 5.01e-12} {
         set raw [list sleep_fall 1e-9 sleepb_rise 2e-9 clk_rise [expr {2e-9 + $late}]]
         lappend results [catch {firstedge::landed $raw {SLEEP 0 SLEEPB 0}}]
     }
@@ -103,9 +103,15 @@ test firstedge-4.1 "the recorded tt run with the recovery on SLEEP alone loses t
         [format %.3f [dict get $figures sleepb_lag_ns]] [format %.3f [dict get $figures edge_after_sleepb_ns]] $notes
 } -result {0 1 0.788 -0.787 {{no capture in the timed run, s0_edge: first flop at 0.0003495 V, not within 0.18 V of 1.8 V}}}
 
+test firstedge-4.5 "the recorded tt run with recoveries on SLEEP and SLEEPB captures with the edge after SLEEPB's rise" -body {
+    lassign [firstedge::reduce [firstedge_folder wake_pins wake_pins.lib]] figures notes
+    list [dict get $figures captured] [format %.3f [dict get $figures sleepb_lag_ns]] \
+        [format %.3f [dict get $figures edge_after_sleepb_ns]] $notes
+} -result {1 0.835 0.004 {}}
+
 test firstedge-4.2 "an edge timed for SLEEP alone fails the landing under a Liberty that constrains SLEEPB too" -body {
     firstedge::reduce [firstedge_folder sleep_only wake_pins.lib]
-} -returnCodes error -match glob -result {the capture edge reached the flop pins -78* ps after the earliest time that the Liberty allows, outside 0 to 2.00 ps}
+} -returnCodes error -match glob -result {the capture edge reached the flop pins -78* ps after the earliest time that the Liberty allows, outside 0 to 5.00 ps}
 
 test firstedge-4.3 "a timed run without a record or with a garbled line fails" -body {
     set results {}
@@ -186,9 +192,10 @@ proc firstedge_value {wave name at} {
     error "no point of $name after $at"
 }
 
-test firstedge-5.1 "the wake edges, the capture edge and Q at the check agree with the waveform of the recorded run" -body {
-    set wave [firstedge_wave [file join $firstedge_cases sleep_only_wave.txt]]
-    set raw [bench::read_raw [file join $firstedge_cases sleep_only_timed.txt]]
+proc firstedge_remeasure {prefix} {
+    global firstedge_cases
+    set wave [firstedge_wave [file join $firstedge_cases ${prefix}_wave.txt]]
+    set raw [bench::read_raw [file join $firstedge_cases ${prefix}_timed.txt]]
     set half [expr {[dict get $raw vdd_s0_edge] / 2.0}]
     set start [firstedge_crossing $wave v(sleep_in) $half fall]
     set check [firstedge_crossing $wave v(check) 0.5 rise]
@@ -205,7 +212,11 @@ test firstedge-5.1 "the wake edges, the capture edge and Q at the check agree wi
             lappend wrong "$record [dict get $raw $record] against $measured"
         }
     }
-    set wrong
-} -result {}
+    return $wrong
+}
+
+test firstedge-5.1 "the wake edges, the capture edge and Q at the check agree with the waveforms of both recorded runs" -body {
+    list [firstedge_remeasure sleep_only] [firstedge_remeasure wake_pins]
+} -result {{} {}}
 
 cleanupTests

@@ -4,7 +4,8 @@ namespace import tcltest::*
 # which Liberty entry each specify value of the committed Verilog views is: a delay is the first
 # entry (smallest slew and load) of its arc's cell_rise and cell_fall at tt_025C_1v80, a setup or
 # hold the greater first entry of its rise and fall constraints, a width the pulse width attribute,
-# a recovery on SLEEP's fall the fall_constraint of SLEEP's recovery_rising group
+# a recovery on a pin's fall or rise the fall_constraint or rise_constraint of that pin's
+# recovery_rising group
 
 set spec_root [file normalize [file join [file dirname [info script]] ..]]
 set spec_lib [file join $spec_root views lib mistack_tt_025C_1v80.lib]
@@ -27,9 +28,9 @@ proc spec_check {lib view} {
                 || [regexp {^\$(hold)\(posedge (\w+), (\w+), ([^)]+)\);$} $line -> kind clock data value]} {
             set chunk [libread::timing $lib $cell $data $clock ${kind}_rising]
             lappend pairs $value [expr {max([libread::first $chunk rise_constraint], [libread::first $chunk fall_constraint])}]
-        } elseif {[regexp {^\$recovery\(negedge (\w+), posedge (\w+), ([^,]+), notifier\);$} $line -> pin clock value]} {
+        } elseif {[regexp {^\$recovery\((negedge|posedge) (\w+), posedge (\w+), ([^,]+), notifier\);$} $line -> edge pin clock value]} {
             set chunk [libread::timing $lib $cell $pin $clock recovery_rising]
-            lappend pairs $value [libread::first $chunk fall_constraint]
+            lappend pairs $value [libread::first $chunk [expr {$edge eq "posedge" ? "rise_constraint" : "fall_constraint"}]]
         } elseif {[regexp {^\$width\((posedge|negedge) (\w+), ([^)]+)\);$} $line -> edge clock value]} {
             set name [expr {$edge eq "posedge" ? "min_pulse_width_high" : "min_pulse_width_low"}]
             lappend pairs $value [libread::attribute [libread::pin $lib $cell $clock] $name]
@@ -99,10 +100,10 @@ test specify-5 {a specify line that cannot be read fails} -body {
 
 set spec_cases [file join $spec_root tests cases char_recovery]
 
-proc spec_recovery_view {value} {
+proc spec_recovery_view {value {edge negedge} {pin SLEEP}} {
     set view [file join [temporaryDirectory] mistack_dff_ds_1.v]
     set channel [open $view w]
-    puts $channel "module mistack_dff_ds_1;\n    specify\n        \$recovery(negedge SLEEP, posedge CLK, $value, notifier);\n    endspecify\nendmodule"
+    puts $channel "module mistack_dff_ds_1;\n    specify\n        \$recovery($edge $pin, posedge CLK, $value, notifier);\n    endspecify\nendmodule"
     close $channel
     return $view
 }
@@ -116,13 +117,16 @@ test specify-7 {a recovery without a Liberty recovery group fails} -body {
     spec_check [file join $spec_cases no_recovery.lib] [spec_recovery_view 0.25]
 } -returnCodes error -result {mistack_dff_ds_1: no timing of SLEEP from CLK recovery_rising}
 
-test specify-8 {a recovery on SLEEP's rise cannot be read} -body {
-    set view [spec_recovery_view 0.25]
-    set channel [open $view w]
-    puts $channel "module mistack_dff_ds_1;\n    specify\n        \$recovery(posedge SLEEP, posedge CLK, 0.25, notifier);\n    endspecify\nendmodule"
-    close $channel
-    spec_check [file join $spec_cases recovery.lib] $view
-} -returnCodes error -match glob -result {*cannot read '$recovery(posedge SLEEP, posedge CLK, 0.25, notifier);'}
+test specify-8 {a recovery on SLEEP's rise finds no rise_constraint in SLEEP's group} -body {
+    spec_check [file join $spec_cases recovery.lib] [spec_recovery_view 0.25 posedge SLEEP]
+} -returnCodes error -result {no rise_constraint table}
+
+test specify-10 {recoveries on SLEEP's fall and SLEEPB's rise each match their own pin's entry} -body {
+    set lib [file join $spec_root tests cases firstedge both.lib]
+    lmap {value edge pin} {0.5 negedge SLEEP 0.25 posedge SLEEPB 0.5 posedge SLEEPB 0.25 negedge SLEEP} {
+        llength [spec_check $lib [spec_recovery_view $value $edge $pin]]
+    }
+} -result {0 0 1 1}
 
 # the model's notifier: Icarus does not run timing checks, so the bench toggles it as a failed
 # check would, from its unknown start and then back

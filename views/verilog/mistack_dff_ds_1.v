@@ -32,6 +32,7 @@ module mistack_dff_ds_1 (
         $width(posedge CLK, 0.209609);
         $width(negedge CLK, 1.16315);
         $recovery(negedge SLEEP, posedge CLK, 0, notifier);
+        $recovery(posedge SLEEPB, posedge CLK, 0, notifier);
     endspecify
 
 endmodule

@@ -37,9 +37,10 @@ delay, energy and leakage is not written yet and stands in `signoff/pending`.
 | VPWR, VGND | supply | rails |
 | VPB, VNB | body | nwell and substrate, tied by `mistack_tap_1` |
 
-The wake recovery time is characterised at each corner and written into Liberty as a
-`recovery_rising` constraint on SLEEP related to CLK, and into the Verilog model as a `$recovery`
-check whose violation makes Q unknown. At both corners every tried time captures, so the value is
+The wake recovery time is characterised at each corner and written into Liberty as
+`recovery_rising` constraints related to CLK on SLEEP's fall and on SLEEPB's rise, because in a
+block either can come later, and into the Verilog model as `$recovery` checks on `negedge SLEEP`
+and `posedge SLEEPB` whose violation makes Q unknown. At both corners every tried time captures, so the value is
 the search's floor of 0 ns (`recovery_floor` in the rule table), and a clock edge may come together
 with the later of the two wake edges.
 
@@ -105,6 +106,7 @@ project's tests check these against decks of their own or hand calculations at o
 | `tests/char_recovery.test` | the capture of two chained flops at tt at the Liberty recovery time, in a deck of its own |
 | `tests/retention_toggle.test` | the toggling margin of the retention testbench against a deck of its own, and the settle criterion on a run that has not settled |
 | `tests/bench_figures.test` | the clock energy ratio, the held-Q disturbance and the retention figures of the testbenches against decks of their own |
+| `tests/firstedge.test` | the wake edges, the capture edge and the captured values of the first-edge testbench against a second measurement of its recorded waveforms |
 
 The testbenches run on the extracted netlists at tt_025C_1v80 and ss_100C_1v60 and print the figures
 that the locked specification rows and the rows of `signoff/mistack.toml` judge. The sleepleak
@@ -124,7 +126,14 @@ bench's step, each ending with a capture by two chained flops at the recovery ti
 at a tenth of the step, without the chain; and, for each stored value, a case in which D toggles at
 50 MHz for 9000 periods, until the rails' level averaged over 1 us blocks drifts no more than the
 settled row allows, then stops before the settled window. In the signoff run of 2026-12-21 the
-retention testbench took 881 s at tt and 909 s at ss, each corner on one core. The blocksleep testbench
+retention testbench took 881 s at tt and 909 s at ss, each corner on one core. The first-edge
+testbench (`tclsh bench/firstedge.tcl run`) wakes two chains of two retention flops, storing 0 and
+1, after 1 ms of sleep in which D turns to the other value. SLEEP, SLEEPB and CLK reach the flops
+through trees as in shift32 (a buf_2 root and leaf, an inv_1 ahead of a buf_2 root and leaf, and a
+buf_4 root and leaf), each root driving four leaves and each leaf eight flops and 5 fF of wire. A
+probe run with a late edge gives the trees' delays, and timed runs then bring the first CLK edge to
+the flop pins between 0 and 5 ps after the earliest time that the recovery constraints of the
+corner's Liberty allow. `captured` is 1 when both chains capture there. The blocksleep testbench
 (`tclsh bench/blocksleep.tcl run`) writes SPICE netlists of `block/shift32.v` asleep and of
 `block/shift32_kit.v`, the same register from the PDK's cells, awake with CLK low, from the extracted
 cells, holding the patterns all 0, all 1 and alternating. It gives the power of every source by cell
@@ -159,7 +168,7 @@ built yet is listed in `signoff/pending`.
 | `views/` | generated views, committed: CDL, .mag, LEF, Liberty, Verilog |
 | `block/` | the shift32 test block: netlist generator, OpenROAD flow, Magic GDS step, netlist check |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `bench/` | ngspice testbenches (retention, sleep leakage, the block asleep, active-mode penalty, retention under mismatch) and their post scripts |
+| `bench/` | ngspice testbenches (retention, first edge after wake, sleep leakage, the block asleep, active-mode penalty, retention under mismatch) and their post scripts |
 | `study/` | the sleep study's candidate netlists and the script that runs the testbenches on them; the always-on cells against the PDK's |
 | `doc/` | design review, sizing of the dual-stack flop, sleep study, always-on cells |
 | `tests/` | tcltest suite |
