@@ -647,6 +647,13 @@ blocksleep testbench were built.
      - A recovery on SLEEPB's rise too.
      - The first-edge testbench, row first_edge_capture.
      - Yes.
+   * - AN
+     - At ff 100 C a first clock edge at the Liberty recovery time after wake, with the wake edges from
+       buf_2 leaves of eight flops, fails to capture.
+     - Wrong outside tt and ss.
+     - None. The README states it.
+     - None, since ff is not run.
+     - No.
 
 Not faults
 ----------

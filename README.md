@@ -40,9 +40,12 @@ delay, energy and leakage is not written yet and stands in `signoff/pending`.
 The wake recovery time is characterised at each corner and written into Liberty as
 `recovery_rising` constraints related to CLK on SLEEP's fall and on SLEEPB's rise, because in a
 block either can come later, and into the Verilog model as `$recovery` checks on `negedge SLEEP`
-and `posedge SLEEPB` whose violation makes Q unknown. At both corners every tried time captures, so the value is
-the search's floor of 0 ns (`recovery_floor` in the rule table), and a clock edge may come together
-with the later of the two wake edges.
+and `posedge SLEEPB` whose violation makes Q unknown. At both corners every tried time captures,
+so the value is the search's floor of 0 ns (`recovery_floor` in the rule table), and at these two
+corners a clock edge may come together with the later of the two wake edges. With fast nfets at
+100 C (ff at 1.6 V and 1.8 V) a clock edge at that time fails to capture when SLEEP and SLEEPB come
+from buf_2 leaves of eight flops, as in shift32, so the value holds at the characterised corners
+only.
 
 A sleeping retention flop holds Q between its virtual rails, short of the real ones, so only another retention flop's D or the
 isolation cell's A may read it. `block/check.tcl` enforces this on a block netlist.
@@ -58,7 +61,12 @@ session a job (the constraints take a sweep and three secant sessions), with one
 includes the kit's `libs.tech/combined/sky130.lib.spice` at the corner and sets gmin to 1e-15.
 
 - delay and slew: 7 input slews by 7 loads (`slew_N`, `load_N` in the rule table), 20% to 80%
-  slews, 50% delays, straight input ramps.
+  slews, 50% delays, straight input ramps. Each arc's input rests low at the operating point, rises
+  at 0.2 ns and falls half a period later (5 ns times one plus the load over 50 fF), so a
+  rising-input entry is a first edge and a falling-input entry follows a rise. The inner node of a
+  forced stack drifts while its devices are off, so an always-on cell's output rises later than its
+  table on the first falling input edge after a long idle, and falls earlier on a rising input edge
+  soon after a fall.
 - internal energy: the VPWR and VPB energy of a window that holds exactly one event, less the mean
   active leakage over the window and, where the output rises, the load's CV2. A flop's Q entries are
   a clock cycle that moves Q less one that holds it, its CLK entries one CLK edge with Q held, and its
@@ -73,13 +81,13 @@ includes the kit's `libs.tech/combined/sky130.lib.spice` at the corner and sets 
 - the wake recovery time of the dual-stack flop: two flops in a chain storing different values
   start awake (an operating point with node sets on their storage nodes and virtual rails), sleep
   for 1 ms, then SLEEP falls with SLEEPB aligned or 2 ns late, and CLK rises a time t after the later
-  of the two edges. The capture works when, 5 ns after the edge, the first flop's Q is within 10% of
-  the new D's rail and the second's within 10% of the first flop's old value. The value is the
-  greatest over both stored values and both SLEEPB orders of the least t that works, found by the
-  same sweep and steps in the constraint sessions, or the floor where every tried t works. The
-  chains run in a circuit of their own in those sessions, which includes the corner's section of
-  the combined model file line by line, since a second `.lib` of the whole file would cost 20 to 40
-  s to load.
+  of the two edges. SLEEP, SLEEPB and CLK are ramps of `slew_1` (0.01 ns). The capture works when,
+  5 ns after the edge, the first flop's Q is within 10% of the new D's rail and the second's within
+  10% of the first flop's old value. The value is the greatest over both stored values and both
+  SLEEPB orders of the least t that works, found by the same sweep and steps in the constraint
+  sessions, or the floor where every tried t works. The chains run in a circuit of their own in
+  those sessions, which includes the corner's section of the combined model file line by line,
+  since a second `.lib` of the whole file would cost 20 to 40 s to load.
 - input capacitance from the charge a pin takes over a swing.
 - leakage from DC operating points of every input and stored state, each checked to have kept its
   stored value. The dual-stack flop's sleep states are rows of `leakage_power` with `when` on SLEEP,
