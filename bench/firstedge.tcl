@@ -35,9 +35,9 @@ proc firstedge::constraints {path} {
     return $constraints
 }
 
-# the earliest capture edge at the flop pins that the constraints allow, in s after the start of
-# SLEEP's fall at its input: the greatest over
-# the constrained pins of the pin's wake edge plus its recovery time
+# the earliest capture edge at the flop pins that the constraints allow: the greatest over the
+# constrained pins of the pin's wake edge plus its recovery time. Times of the runs are in s from
+# SLEEP's 50% fall at its input
 proc firstedge::earliest {raw constraints} {
     set edges [dict create SLEEP [lindex [bench::values $raw sleep_fall] 0] SLEEPB [lindex [bench::values $raw sleepb_rise] 0]]
     set times {}
@@ -50,8 +50,7 @@ proc firstedge::earliest {raw constraints} {
     bench::greatest $times
 }
 
-# the CLK input time that puts the edge at the pins at target, from the probe run's tree delay;
-# times of the runs are from the start of SLEEP's fall at its input
+# the CLK input time that puts the edge at the pins at target, from the clock tree's delay in a run
 proc firstedge::fire {raw target} {
     lassign [bench::values $raw {fire clk_rise}] fire arrival
     if {$arrival <= $fire} {
