@@ -133,15 +133,17 @@ its corner from the Liberty. It runs three decks from `bench/retention.sp`: the 
 bench's step, each ending with a capture by two chained flops at the recovery time; the same cases
 at a tenth of the step, without the chain; and, for each stored value, a case in which D toggles at
 50 MHz for 9000 periods, until the rails' level averaged over 1 us blocks drifts no more than the
-settled row allows, then stops before the settled window. In the signoff run of 2026-12-21 the
-retention testbench took 881 s at tt and 909 s at ss, each corner on one core. The first-edge
+settled row allows, then stops before the settled window. In the clean-clone CI run of commit
+6c27324 on two cores the retention testbench took about 369 s at tt and 370 s at ss, each corner
+on one core, and 881 s and 909 s in the signoff run of 2026-12-21 before it. The first-edge
 testbench (`tclsh bench/firstedge.tcl run`) wakes two chains of two retention flops, storing 0 and
 1, after 1 ms of sleep in which D turns to the other value. SLEEP, SLEEPB and CLK reach the flops
 through trees as in shift32 (a buf_2 root and leaf, an inv_1 ahead of a buf_2 root and leaf, and a
 buf_4 root and leaf), each root driving four leaves and each leaf eight flops and 5 fF of wire. A
 probe run with a late edge gives the trees' delays, and timed runs then bring the first CLK edge to
 the flop pins between 0 and 5 ps after the earliest time that the recovery constraints of the
-corner's Liberty allow. `captured` is 1 when both chains capture there. The blocksleep testbench
+corner's Liberty allow. `captured` is 1 when both chains capture there. It took about 33 s at tt
+and 37 s at ss in the same CI run. The blocksleep testbench
 (`tclsh bench/blocksleep.tcl run`) writes SPICE netlists of `block/shift32.v` asleep and of
 `block/shift32_kit.v`, the same register from the PDK's cells, awake with CLK low, from the extracted
 cells, holding the patterns all 0, all 1 and alternating. It gives the power of every source by cell
