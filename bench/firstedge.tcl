@@ -74,27 +74,23 @@ proc firstedge::landed {raw constraints} {
     }
 }
 
-proc firstedge::captured {raw} {
-    variable cases
-    expr {![llength [retention::capture_misses $raw $cases]]}
-}
-
 # figures from the probe run and the timed run, and the notes of a lost capture
 proc firstedge::figures {probe timed} {
     variable cases
     lassign [bench::values $timed {sleep_fall sleepb_rise clk_rise}] fall rise edge
-    set figures [dict create \
-        captured [captured $timed] \
-        probe_captured [captured $probe] \
-        sleepb_lag_ns [expr {($rise - $fall) * 1e9}] \
-        edge_after_sleep_ns [expr {($edge - $fall) * 1e9}] \
-        edge_after_sleepb_ns [expr {($edge - $rise) * 1e9}]]
     set notes {}
     foreach {run raw} [list timed $timed probe $probe] {
-        foreach line [retention::capture_misses $raw $cases] {
+        set misses($run) [retention::capture_misses $raw $cases]
+        foreach line $misses($run) {
             lappend notes "no capture in the $run run, $line"
         }
     }
+    set figures [dict create \
+        captured [expr {![llength $misses(timed)]}] \
+        probe_captured [expr {![llength $misses(probe)]}] \
+        sleepb_lag_ns [expr {($rise - $fall) * 1e9}] \
+        edge_after_sleep_ns [expr {($edge - $fall) * 1e9}] \
+        edge_after_sleepb_ns [expr {($edge - $rise) * 1e9}]]
     list $figures $notes
 }
 

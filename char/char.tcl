@@ -247,7 +247,14 @@ proc flop_cell {cell corner} {
     # its fall and SLEEPB with its rise, and CLK may rise no sooner than the wake recovery time after
     # either, because in a block either can come later
     set checks {}
-    foreach {pin bit} [dict get $description held] {
+    set held_pins [dict get $description held]
+    if {[dict size $held_pins]} {
+        if {![dict exists $limits recovery]} {
+            error "char: $cell $corner: no wake recovery time"
+        }
+        set recovery [expr {[dict get $limits recovery] * 1e9}]
+    }
+    foreach {pin bit} $held_pins {
         set first [dict get $timing $pin.first]
         set second [dict get $timing $pin.second]
         if {$bit} {
@@ -255,10 +262,6 @@ proc flop_cell {cell corner} {
         } else {
             lassign [list [expr {-$first / $vdd}] [expr {$second / $vdd}]] rise fall
         }
-        if {![dict exists $limits recovery]} {
-            error "char: $cell $corner: no wake recovery time"
-        }
-        set recovery [expr {[dict get $limits recovery] * 1e9}]
         set wake [expr {$bit ? "rise" : "fall"}]
         set extra "            timing () \{\n                related_pin : \"CLK\" ;\n                timing_type : recovery_rising ;\n"
         append extra [liberty::group 16 ${wake}_constraint scalar [list [liberty::row [list $recovery]]]]
