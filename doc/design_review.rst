@@ -13,7 +13,8 @@ short probes on the extracted cells, and row S was found while the wake recovery
 Findings 16 and 17 are the two failing cases that led to the sleep study, and rows U to AF were
 found while the study and the redrawn cell were built. Finding 13, on the block's sleep power, was added
 to the first review later, and rows AG to AL were found while the always-on cells, shift32 and the
-blocksleep testbench were built.
+blocksleep testbench were built. Row AO comes from a KLayout run of poly.7, which the sign-off command
+does not apply to every device.
 
 .. list-table::
    :header-rows: 1
@@ -654,6 +655,19 @@ blocksleep testbench were built.
      - None. The README states it.
      - None, since ff is not run.
      - No.
+   * - AO
+     - In mistack_dff_ds_1 the wide p strip of the slave input stepped down to the narrow width
+       0.235 um from the gates CK6 and m, against 0.25 um in poly.7. That gave 2 markers in the cell
+       and 64 in shift32. Magic's poly.7 rule leaves out pfet_01v8_hvt, and the sign-off deck has no
+       poly.7.
+     - Breaks a kit rule.
+     - Both gates stand 0.015 um off their columns toward their shared stack node, and the pads of
+       CK5 and CK6 0.005 um left of theirs. In the views rebuilt with the fix, the flop's delay and
+       transition entries moved by under 0.3% and its constraint, energy and capacitance entries by
+       at most 3.6%.
+     - tests/diff_extension.test runs poly.7 on every cell and on shift32, and catches the planted
+       fault slave_input_nudge.
+     - Yes.
 
 Not faults
 ----------

@@ -209,6 +209,14 @@ foreach k {4 6} {
 # mb | m x5 CK5 | VDD | CK6 x6 m | sb | s x8 CK8 | VDD | sb x7 sb | s
 # the slave input alone keeps the logic p width; its strip steps out clear of the next gates
 # and its end columns take their licons in the narrow part
+# CK6 and m sit off their columns toward x6, which has no contact, so that the wide p strip runs
+# diff_poly_extension (poly.7) past both gates to its steps. The pads that CK6 shares with CK5
+# move left to keep poly_spacing from m.
+set nudge [lay::snap [expr {max(0.0, [lay::rule diff_poly_extension] - (2 * [lay::rule column_pitch] - $logic / 2.0 - $step))}]]
+set ck6_x [expr {[at2 15] + $nudge}]
+set m6_x [expr {[at2 17] - $nudge}]
+set pad_wide [expr {$half_licon + [lay::rule poly_licon_enclosure_end]}]
+set ck6_pad [lay::snap [expr {min([at2 15], $m6_x - $logic / 2.0 - [lay::rule poly_spacing] - $pad_wide)}]]
 lay::strips 10 26 $nlogic $pnarrow
 lay::rect pdiff [expr {[at2 14] - 0.23 + $step}] $wide_bottom [expr {[at2 18] + 0.23 - $step}] [lay::rule pdiff_top]
 lay::output 10 $nlogic $pnarrow
@@ -216,13 +224,14 @@ lay::full_gate 11 $nlogic $pnarrow
 lay::gate_pad [at2 11] [at2 12] $m_track
 lay::split_gate 13 $lo $hi $nlogic $pnarrow
 lay::strap_supply 14 $nlogic $pnarrow
-lay::split_gate 15 $lo $hi $nlogic $plogic
-lay::gate_pad [at2 13] [at2 15] $lo
-lay::gate_pad [at2 13] [at2 15] $hi
+lay::gate $ck6_x [lay::gate_end n $nlogic] $lo
+lay::gate $ck6_x $hi [lay::gate_end p $plogic]
+lay::gate_pad [at2 13] $ck6_pad $lo
+lay::gate_pad [at2 13] $ck6_pad $hi
 lay::li_riser [at2 14] $lo $ckp_lo
 lay::li_riser [at2 14] $hi $ckb_hi
-lay::full_gate 17 $nlogic $plogic
-lay::gate_pad [at2 17] [expr {[at2 17] - 0.115}] $m_track v
+lay::gate $m6_x [lay::gate_end n $nlogic] [lay::gate_end p $plogic]
+lay::gate_pad $m6_x [expr {[at2 17] - 0.115}] $m_track v
 lay::output 18 $nlogic $pnarrow
 lay::full_gate 19 $nlogic $pnarrow
 lay::gate_pad [at2 19] [expr {[at2 19] + 0.115}] 1.50 v
@@ -240,8 +249,8 @@ lay::li_line 2.12 [at2 18] [expr {[at2 23] - 0.115}]
 foreach k {11 13 19 21 23 25} {
     hvt [at2 $k] $logic p $pnarrow
 }
-foreach k {15 17} {
-    hvt [at2 $k] $logic p $plogic
+foreach x [list $ck6_x $m6_x] {
+    hvt $x $logic p $plogic
 }
 
 # output driver, retained: a forced-stack pull-up over one n device, VDD | sb x9 sb | Q over

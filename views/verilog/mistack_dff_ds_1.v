@@ -26,11 +26,11 @@ module mistack_dff_ds_1 (
         Q <= 1'bx;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.554734, 0.370876);
-        $setup(D, posedge CLK, 0.343612);
-        $hold(posedge CLK, D, -0.0330672);
-        $width(posedge CLK, 0.209609);
-        $width(negedge CLK, 1.16315);
+        (posedge CLK => (Q +: D)) = (0.554829, 0.371081);
+        $setup(D, posedge CLK, 0.344002);
+        $hold(posedge CLK, D, -0.0329649);
+        $width(posedge CLK, 0.209603);
+        $width(negedge CLK, 1.16347);
         $recovery(negedge SLEEP, posedge CLK, 0, notifier);
         $recovery(posedge SLEEPB, posedge CLK, 0, notifier);
     endspecify

@@ -173,7 +173,7 @@ built yet is listed in `signoff/pending`.
 | `tech/template.tcl` | rule table of the row template |
 | `layout/` | Magic Tcl library: cell frame, strips, gates, contacts, band wiring |
 | `cells/<base>/` | per cell: xschem schematic and symbol, layout generator, behavioural Verilog |
-| `flow/` | CDL, layout, site LEF and Verilog steps |
+| `flow/` | CDL, layout, site LEF and Verilog steps, and the poly.7 check |
 | `char/` | characteriser: decks, searches, Liberty and specify writers |
 | `views/` | generated views, committed: CDL, .mag, LEF, Liberty, Verilog |
 | `block/` | the shift32 test block: netlist generator, OpenROAD flow, Magic GDS step, netlist check |
@@ -182,6 +182,13 @@ built yet is listed in `signoff/pending`.
 | `study/` | the sleep study's candidate netlists and the script that runs the testbenches on them; the always-on cells against the PDK's |
 | `doc/` | design review, sizing of the dual-stack flop, sleep study, always-on cells |
 | `tests/` | tcltest suite |
+
+The sign-off command checks each cell with the kit's KLayout deck and Magic's full rules, but
+neither applies poly.7 (diffusion 0.25 um past a gate, as source or drain) to every device. The
+KLayout deck has no poly.7, and Magic's poly.7 rule leaves out `pfet_01v8_hvt`. `flow/diff_extension.tcl`
+runs the rule with KLayout, in the form of the kit's `sky130A.lydrc`, whose front-end group is off as
+shipped. `tests/diff_extension.test` runs it on every cell and on the routed shift32. The cells'
+diffusion stays inside their edges, so an abutted row holds the same devices as its cells.
 
 ## Block
 
