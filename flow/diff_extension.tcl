@@ -23,14 +23,19 @@ proc diffext::run {gds top folder} {
     return [read_report $report $top]
 }
 
-# klayout can end with status 0 after a script error in batch mode
-proc diffext::check_log {log} {
-    if {![file readable $log]} {
-        error "diff extension: no log $log"
+proc diffext::text {path kind} {
+    if {![file readable $path]} {
+        error "diff extension: no $kind $path"
     }
-    set channel [open $log r]
+    set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# a run counts only when its log holds no error and ends with the deck's last line
+proc diffext::check_log {log} {
+    set text [text $log log]
     if {[regexp -line {^ERROR:.*$} $text line]} {
         error "diff extension: $line"
     }
@@ -42,12 +47,7 @@ proc diffext::check_log {log} {
 # the markers of a report database, a bounding box {x1 y1 x2 y2} in um for each
 proc diffext::read_report {file top} {
     variable rule
-    if {![file readable $file]} {
-        error "diff extension: no report $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [text $file report]
     if {![regexp {^<\?xml[^>]*>\s*<report-database>(.*)</report-database>\s*$} $text -> body]} {
         error "diff extension: $file is not a whole report database"
     }
