@@ -33,7 +33,7 @@ proc diffext::text {path kind} {
     return $text
 }
 
-# a run counts only when its log holds no error and ends with the deck's last line
+# a run counts only when its log holds no error and holds the deck's last line
 proc diffext::check_log {log} {
     set text [text $log log]
     if {[regexp -line {^ERROR:.*$} $text line]} {
