@@ -171,5 +171,17 @@ test diffext-18 {a log with an error fails, even when it ends} -body {
     diffext::check_log [write_log "ERROR: In deck: no such layer\ndiff extension: finished"]
 } -returnCodes error -result {diff extension: ERROR: In deck: no such layer}
 
+test diffext-19 {a report with no items section fails} -body {
+    diffext::read_report [edited clean.lyrdb { <items>} { <nokit>}] mistack_inv_1
+} -returnCodes error -match glob -result {*has no items}
+
+test diffext-20 {an items section that holds more than items fails} -body {
+    diffext::read_report [edited slave_input.lyrdb { <items>} " <items>\n  <note/>"] mistack_dff_ds_1
+} -returnCodes error -match glob -result {*holds something other than items in its items}
+
+test diffext-21 {a polygon of two points fails} -body {
+    diffext::read_report [edited slave_input.lyrdb {(12.11,2.945;12.11,3.395;12.345,3.395;12.345,2.945)} {(12.11,2.945;12.345,3.395)}] mistack_dff_ds_1
+} -returnCodes error -match glob -result {*has a polygon of fewer than three points}
+
 file delete -force $outdir
 cleanupTests
